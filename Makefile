@@ -3,11 +3,13 @@
 # ==============================================================================
 
 PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 KIT       = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 INPUTS    = -493,-312,-131,-12,7,187,372,488
 BUILD     = build/rtl
 
-.PHONY: all rtl sizing convert test unit signoff pending cpu-time clean
+.PHONY: all rtl sizing convert test unit signoff pending cpu-time clean plots
 
 all: rtl
 
@@ -50,7 +52,7 @@ convert: rtl
 # ------------------------------------------------------------------------------
 
 test: rtl
-	$(PYTHON) -m unittest discover -s tests -t . -p 'test_*.py'
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 	$(PYTHON) model/budget.py
 	@echo "--- signoff/pending"
 	@cat signoff/pending
@@ -58,7 +60,7 @@ test: rtl
 	$(PYTHON) signoff/cpu_time.py build/signoff/ronta; exit $$status
 
 unit:
-	$(PYTHON) -m unittest discover -s tests -t . -p 'test_*.py'
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 signoff: rtl
 	signoff run signoff/ronta.toml
@@ -71,3 +73,10 @@ cpu-time:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Datasheet plots (needs matplotlib and the sweeps of make sizing)
+# ------------------------------------------------------------------------------
+
+plots: sizing
+	$(PYTHON) doc/plots/make_plots.py

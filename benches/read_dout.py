@@ -119,14 +119,15 @@ def wake(waves, vdd, vref):
     for release in releases:
         ends = [sleep for sleep in sleeps if sleep > release]
         end = ends[0] if ends else time[-1]
-        delay = end - release
         for strobe, code, _ in codes:
             if release < strobe < end:
                 vin = float(np.interp(strobe, time, plus - minus))
                 if abs(code - ideal_code(vin, vref)) <= WAKE_TOLERANCE_LSB:
-                    delay = strobe - release
+                    delays.append(strobe - release)
                     break
-        delays.append(delay)
+        else:
+            raise WaveformError(f"the release at {1e6 * release:.4f} us gives no code within "
+                                f"{WAKE_TOLERANCE_LSB} LSB before {1e6 * end:.4f} us")
     return {"first_code_us": 1e6 * worst(delays), "dout_setup_ns": 1e9 * min((setup for _, _, setup in codes), default=time[-1] - time[0])}
 
 

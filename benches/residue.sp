@@ -15,7 +15,9 @@ Ronta residue stage, gain and offset of full-scale steps
 
 * Looser tolerances than the project's default, and KLU, keep this run within
 * its CPU budget; 10 uV and 0.1% stay far below the 1 mV that the row resolves.
-.option reltol=1e-3 abstol=1e-11 vntol=1e-5 klu
+* The 1 Tohm shunt, gmin of 10 pS and 100 iterations a timepoint let the
+* operating point and the regenerating flops converge at slow.
+.option reltol=1e-3 abstol=1e-11 vntol=1e-5 rshunt=1e12 gmin=1e-11 itl4=100 klu
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias

@@ -19,8 +19,10 @@ Ronta wake-up from power-down, first code after each release
 
 * Looser tolerances than the project's default, and KLU, keep this run short;
 * 10 uV and 0.05% stay far below an LSB (0.98 mV). The 1 Tohm shunt on every
-* node keeps floating plates from stalling the solver and draws at most 1.3 pA.
-.option reltol=5e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12 klu
+* node gives the floating plates a DC path, and 100 iterations a timepoint let
+* the regenerating latches converge. xtrtol restores the truncation tolerance
+* that ngspice lowers for XSPICE devices.
+.option reltol=5e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12 itl4=100 klu xtrtol=7
 
 * ------------------------------------------------------------------------------
 * Supply, references, input and clock
@@ -39,6 +41,17 @@ vinn    vinn_source   0  pwl(0 {vcm-low_mv/2000} {first-10n} {vcm-low_mv/2000} {
 rinp    vinp_source   vinp  5k
 rinn    vinn_source   vinn  5k
 vclk    clk_source    0  pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
+* Breakpoints from 0 to 13 ns after every clock edge, so that the solver
+* enters each phase edge with a short step. A 1 ns step that landed in an edge
+* was rejected and never recovered, which stopped runs with timestep too small.
+vbreak1 break1 0 pulse(0 1 {period/2} 0.25n 0.25n 0.25n {period/2})
+vbreak2 break2 0 pulse(0 1 {period/2+1n} 1n 1n 1n {period/2})
+vbreak3 break3 0 pulse(0 1 {period/2+6n} 1n 1n 1n {period/2})
+vbreak4 break4 0 pulse(0 1 {period/2+10n} 1n 1n 1n {period/2})
+rbreak1 break1 0 1k
+rbreak2 break2 0 1k
+rbreak3 break3 0 1k
+rbreak4 break4 0 1k
 * clock and PD through 50 ohm into 100 fF of pad and wiring
 rclk    clk_source    clk  50
 cclk    clk           0  100f

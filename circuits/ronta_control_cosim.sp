@@ -11,7 +11,8 @@
 * Every signal entering the logic passes a kit buffer, so no bridge senses an
 * analog node directly. The bridge has one threshold: with a band between two,
 * a timepoint inside it gives an unknown, and 0-X-1 is two clock edges in the
-* logic.
+* logic. Its delay is 10 ps, not the default 1 ns, so that a PD release 1 ns
+* before a clock edge reaches the synchronizer before that edge, as in silicon.
 xin_clk  clk_a  CLK VDD VSS sg13g2_buf_1
 xin_pd   pd_a   PD  VDD VSS sg13g2_buf_1
 xin_dha  dha_a  DHA VDD VSS sg13g2_buf_1
@@ -20,7 +21,7 @@ xin_dhb  dhb_a  DHB VDD VSS sg13g2_buf_1
 xin_dlb  dlb_a  DLB VDD VSS sg13g2_buf_1
 
 asense [clk_a pd_a dha_a dla_a dhb_a dlb_a] [clk_d pd_d dha_d dla_d dhb_d dlb_d] sense
-.model sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
+.model sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 * ------------------------------------------------------------------------------
 * Logic

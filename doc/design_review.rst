@@ -38,7 +38,7 @@ The plan was reviewed before design work by reviewers who had the requirements a
      - A 20 ns non-overlap and a 3 ns lead leave a 60 ns amplifying window at slow, while the residue row judges 70 ns with bench phases.
      - costs margin
      - Non-overlap 6 to 10 ns and lead 1.5 to 3 ns at every corner; GBW sized at slow with wcs passives.
-     - phase bench, rows phase_window, phase_nonoverlap and phase_lead; adc bench runs the real phase generator.
+     - phase bench, rows amplifying_window, nonoverlap_min, nonoverlap_max, early_lead_min and early_lead_max; the adc bench runs the real phase generator.
    * - DR-5
      - DOUT and DVALID changed on the same edge, so a receiver reading at the DVALID rise races the code.
      - costs margin
@@ -58,7 +58,7 @@ The plan was reviewed before design work by reviewers who had the requirements a
      - VCMI of 0.25 V plus 50 mV tolerance exceeds the 0.28 V headroom ceiling at 1.08 V, slow, -40 C.
      - costs margin
      - VCMI from a replica of the input device and tail.
-     - startup bench prints vcmi_v and vcmi_headroom_mv (rows vcmi_level and vcmi_headroom).
+     - startup bench prints vcmi_v and vcmi_headroom_mv (rows vcmi_slow and vcmi_headroom).
    * - DR-9
      - The boosted gate reaches Vin + VDD with the body at VSS, so a stress rule on every terminal pair failed by construction; no over-range input was stated.
      - cosmetic
@@ -98,12 +98,12 @@ The plan was reviewed before design work by reviewers who had the requirements a
      - No judged run gave the op-amp an offset, so a nulling loop that did not null passed every row; a PMOS nulling pair has no headroom at a 0.6 V gate level.
      - blocks a row
      - The nulling pair is budgeted at a 0.6 V gate common mode (NMOS pair); a fixed 5 mV imbalance is imposed in a residue bench.
-     - residue_offset bench with 5 mV on one input device, row nulling_residual at most 0.25 mV at every corner.
+     - residue bench with 5 mV on one input device (row stage_nulling_residual, within 0.25 mV at every corner), and the nulling bench (row nulling_residual).
    * - R2-3
      - STROBE and the top-plate switches both followed the early phases, so the comparators could fire first and their kickback be sampled.
      - blocks a row
      - STROBE is the NOR of the two top-plate gate nodes after their drivers, so it fires only once both switches are off.
-     - phase bench prints strobe_delay_ns (row strobe_after_sampling, above 0 at every corner).
+     - phase bench prints strobe_delay_ns (row strobe_delay, above 0 at every corner).
    * - R2-4
      - Mode bits from the logic changed about 1 ns after the clock edge that also strobes D1, so the mux could move before D1 resolved.
      - blocks a row

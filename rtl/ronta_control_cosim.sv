@@ -10,10 +10,10 @@ module ronta_control_cosim (
 );
 
   // PD is already high when the co-simulation starts, so its level reaches the
-  // logic as an event 1 ns in, where the asynchronous resets see it.
+  // logic as an event 10 ps in, where the asynchronous resets see it.
   logic power_down;
 
-  assign #1 power_down = inputs[4];
+  assign #0.01 power_down = inputs[4];
 
   ronta_control control (
       .clk          (inputs[5]),

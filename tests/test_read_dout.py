@@ -76,6 +76,10 @@ class Wake(unittest.TestCase):
         figures = read_dout.wake(waves("wake_first_code_wrong.txt"), VDD, 0.5)
         self.assertAlmostEqual(figures["first_code_us"], 3.75, delta=0.001)
 
+    def test_release_without_valid_code_fails(self):
+        with self.assertRaises(read_dout.WaveformError):
+            read_dout.wake(waves("wake_no_valid_code.txt"), VDD, 0.5)
+
 
 class BadInput(unittest.TestCase):
 

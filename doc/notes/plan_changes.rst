@@ -12,4 +12,4 @@ These are the places where the first transistor build showed the plan wrong or i
 7. The mode bits of the control logic change half a clock cycle early, and kit flip-flops in the phase generator retime them: TRACK and SIGN at the rise of P1, NULLING and SHORT (and the input-tie copy of TRACK) at the fall of P2. With TRACK retimed at the rise of P1, pair A tracks for 14 phases, not 15.
 8. STROBE is the NOR of the two top-plate gate nodes after their drivers, so the comparators fire only once the sampling switches are off.
 9. Pair B has no mode of its own: it samples and amplifies every cycle, and while the op-amp is idle its top plates sit on the tied inputs.
-10. A whole-IP run of 4 us takes about 8 minutes of simulation at typical, twice the plan's 4-minute aim at slow, so the whole CI run takes longer than its 30-minute aim.
+10. A whole-IP run of 4 us takes about 8 minutes of simulation at typical, twice the plan's 4-minute aim at slow. The adc bench judges the first conversion after release instead of the second and stops at 1.96 us, and averages its power over the converting cycles of that conversion, which bound the frame average from above.

@@ -104,6 +104,13 @@ def main():
     columns["v(vinn_source)"] = levels([(releases[0] - 10e-9, 0.375)], 0.825)
     write("wake_first_code_wrong.txt", columns, 4.2e-6)
 
+    # A wake-up whose codes are all off by 20 LSB until the run ends
+    columns = code_columns([(releases[0] + delay - PERIOD / 2, 942)], [releases[0] + delay])
+    columns["v(pd)"] = levels([(releases[0], 0.0)], VDD)
+    columns["v(vinp_source)"] = levels([(releases[0] - 10e-9, 0.825)], 0.375)
+    columns["v(vinn_source)"] = levels([(releases[0] - 10e-9, 0.375)], 0.825)
+    write("wake_no_valid_code.txt", columns, 2.1e-6)
+
 
 if __name__ == "__main__":
     main()
