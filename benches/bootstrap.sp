@@ -135,6 +135,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12
 end
 let stress_max_v = stress_held
 print stress_max_v stress_peak_v
+rusage time
 .endc
 
 .end

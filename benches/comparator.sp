@@ -168,6 +168,7 @@ let hysteresis_mv = 1e3 * (rising - falling)
 let span = v(refsrcp)[0] - v(refsrcn)[0]
 let threshold_error_mv = 1e3 * ((rising + falling) / 2 - span / 4)
 print decision_ns hysteresis_mv threshold_error_mv
+rusage time
 .endc
 
 .end

@@ -389,6 +389,7 @@ let gainhi = ($vodhi - $vodz) / ($vidhi - $vidz)
 let gainlo = (vod - $vodz) / (vid - $vidz)
 let gainsw = 20*log10((gainhi + gainlo)/2 - abs(gainhi - gainlo)/2)
 echo "dc_gain_swing_db = $&gainsw"
+rusage time
 .endc
 
 .end

@@ -125,6 +125,7 @@ let cmerr = (vcm - v(vocm)[0])*1e3
 echo "nulling_output_mv = $&nullmv"
 echo "output_cm_error_mv = $&cmerr"
 echo "residual_offset_mv = $&resmv"
+rusage time
 .endc
 
 .end

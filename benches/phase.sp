@@ -253,6 +253,7 @@ let pd_current_na = -leak*1e9
 
 print nonoverlap_min_ns nonoverlap_max_ns lead_min_ns lead_max_ns window_ns strobe_delay_ns
 print complement_skew_ns latch_errors gated_glitches hold_skew_ns tie_skew_ns phase_power_uw pd_current_na
+rusage time
 .endc
 
 .end

@@ -128,6 +128,7 @@ let bias_power_uw = -supply*vsupply*1e6
 let pd_current_na = -leak*1e9
 print settle_ns settle_release_ns settle_ramp_ns ibop_ua vcmi_v vcmi_headroom_mv standin_headroom_mv
 print vcmi_kick_mv vcmi_residual_mv vcmi_rise_ns bias_power_uw pd_current_na
+rusage time
 .endc
 
 .end

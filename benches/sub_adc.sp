@@ -198,6 +198,7 @@ let high_threshold_error_mv = 1e3 * (high_threshold - span / 4)
 let low_threshold_error_mv = 1e3 * (low_threshold + span / 4)
 let sign_threshold_error_mv = 1e3 * sign_threshold
 print high_threshold_error_mv low_threshold_error_mv sign_threshold_error_mv tap_error_mv
+rusage time
 .endc
 
 .end

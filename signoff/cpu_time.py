@@ -13,11 +13,14 @@ CPU = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 
 
 def bench_times(folder):
-    """{bench: [(run, seconds or None)]} from the run logs under folder/spec."""
+    """{bench: [(run, seconds or None)]} from the run logs under folder/spec and
+    of each planted fault under folder/faults, the latter as "fault NAME"."""
     found = {}
-    for log in sorted(Path(folder, "spec").glob("*/*/run.log")):
+    logs = [(log, log.parent.parent.name) for log in sorted(Path(folder, "spec").glob("*/*/run.log"))]
+    logs += [(log, f"fault {log.parents[4].name}") for log in sorted(Path(folder, "faults").glob("*/run/spec/*/*/run.log"))]
+    for log, bench in logs:
         match = CPU.findall(log.read_text(errors="replace"))
-        found.setdefault(log.parent.parent.name, []).append((log.parent.name, float(match[-1]) if match else None))
+        found.setdefault(bench, []).append((log.parent.name, float(match[-1]) if match else None))
     return found
 
 
@@ -29,7 +32,8 @@ def main():
     if not times:
         print(f"cpu_time.py: no run logs under {sys.argv[1]}/spec", file=sys.stderr)
         return 1
-    print(f"{'bench':<12} {'runs':>5} {'cpu_s_total':>12} {'cpu_s_worst':>12}  worst run")
+    width = max(len(bench) for bench in times)
+    print(f"{'bench':<{width}} {'runs':>5} {'cpu_s_total':>12} {'cpu_s_worst':>12}  worst run")
     total = 0.0
     for bench, runs in times.items():
         known = [(seconds, run) for run, seconds in runs if seconds is not None]
@@ -38,8 +42,8 @@ def main():
         total += spent
         worst = max(known, default=(float("nan"), "none"))
         note = f"  ({missing} runs without a CPU time)" if missing else ""
-        print(f"{bench:<12} {len(runs):>5} {spent:12.1f} {worst[0]:12.1f}  {worst[1]}{note}")
-    print(f"{'all':<12} {sum(len(runs) for runs in times.values()):>5} {total:12.1f}")
+        print(f"{bench:<{width}} {len(runs):>5} {spent:12.1f} {worst[0]:12.1f}  {worst[1]}{note}")
+    print(f"{'all':<{width}} {sum(len(runs) for runs in times.values()):>5} {total:12.1f}  ({total / 60:.1f} CPU-minutes of simulation)")
     return 0
 
 

@@ -34,6 +34,15 @@ class Times(unittest.TestCase):
         self.assertEqual(sorted(seconds for _, seconds in times["adc"]), [12.25, 470.5])
         self.assertEqual(times["loop"], [("slow", 3.0)])
 
+    def test_fault_runs_are_counted_apart(self):
+        top = folder_with({("residue", "slow"): "Total analysis time (seconds) = 40\n"})
+        log = top / "faults" / "dac_gate_swap" / "run" / "spec" / "residue" / "fast" / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text("Total analysis time (seconds) = 7.5\n")
+        times = cpu_time.bench_times(top)
+        self.assertEqual(times["residue"], [("slow", 40.0)])
+        self.assertEqual(times["fault dac_gate_swap"], [("fast", 7.5)])
+
     def test_run_without_time_is_reported(self):
         top = folder_with({("wake", "fast"): "Error: timestep too small\n"})
         self.assertEqual(cpu_time.bench_times(top), {"wake": [("fast", None)]})

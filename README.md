@@ -26,20 +26,24 @@ VINN --+--[switches ]--+-->| residue stage               |    |
 
 ## Results
 
-The table below gives the state of the first transistor build. Every figure is from a schematic simulation with junction areas and estimated wire loads (no layout exists yet), at the typical corner (tt, 1.2 V, 27 C) unless the row says otherwise, and names the bench that made it; `signoff run signoff/ronta.toml` makes all of them. The datasheet (doc/datasheet.rst) gives the corners.
+The table below gives the state of the first transistor build. Every figure is from a schematic simulation with junction areas and estimated wire loads (no layout exists yet), made by `signoff run signoff/ronta.toml` and named by its bench. Where a row is judged at every corner, the worst of typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) is given with its corner.
 
-| Figure | Value | Limit | Run | Source |
+| Figure | Value | Limit | Bench | Source |
 |---|---|---|---|---|
-| DC inputs, largest code error (eight inputs) | 1 LSB | 4 LSB | adc | schematic |
-| Active power at 500 kS/s | 0.523 mW | 1.8 mW | adc, -12 mV | schematic |
+| DC inputs, largest code error of eight, first conversion after release | 1 LSB typical, 3 LSB slow, 1 LSB fast | 4 LSB | adc | schematic |
+| Active power at 500 kS/s, converting cycles, -12 mV | 0.525 mW | 1.8 mW | adc | schematic |
 | Power-down current, clock stopped, fast 85 C | 2.76 uA | 3 uA | sleep | schematic |
-| Release to first valid code | 1.92 us | 2.0 us | wake | schematic |
-| Residue gain error, 70 ns window | 0.156% | 0.2% | residue | schematic |
+| Release to first valid code | 1.917 us at slow | 2.0 us | wake | schematic |
+| Output common-mode error at R1 after release | 8.2 mV at slow | 20 mV | wake | schematic |
+| Residue gain error, 70 ns window | 0.156% typical, 0.264% slow, 0.204% fast | 0.2% | residue | schematic, missed at slow and fast |
 | Upper / lower threshold, mean and 3 sigma of 30 seeds | -31 to +24 / -22 to +24 mV | +-80 mV | sub_adc | schematic |
-| Differential / common-mode / nulling loop phase margin | 80 / 114 / 84 deg | 60 / 45 / 45 deg | loop | schematic |
-| Bias settling after release | 52 ns | 500 ns | startup | schematic |
+| Differential / common-mode / nulling loop phase margin | 72.6 / 107 / 79.2 deg | 60 / 45 / 45 deg | loop | schematic |
+| Bias settling after release and supply ramp | 67 ns at slow | 500 ns | startup | schematic |
+| Op-amp offset after nulling a 5 mV imbalance | 0.257 mV at slow | 0.25 mV | residue | schematic, missed at slow |
 | Capacitor pair switch Ron, slow -40 C | 19.4 kohm | 1 kohm | switch | schematic, missed |
 | SNDR, 240 kHz, -1 dBFS, slow | not built | 54 dB | model | model |
+
+The run took 21 minutes on 8 cores and 139 CPU-minutes in all, of which the 24 adc runs took 84 (about 3.5 minutes each) and the three wake runs 21. signoff/pending lists every row that is not met and every part not built yet.
 
 ## Set-up
 
