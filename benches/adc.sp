@@ -5,6 +5,7 @@ Ronta whole converter, first conversion of one DC input after release
 
 .include ../circuits/ronta.sp
 .include ../circuits/ronta_control_cosim.sp
+.include edge_breakpoints.sp
 
 .param vin_mv  = -12
 .param period  = 166.667n
@@ -33,17 +34,7 @@ vinn    vinn_source   0  {vcm-vin_mv/2000}
 rinp    vinp_source   vinp  5k
 rinn    vinn_source   vinn  5k
 vclk    clk_source    0  pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
-* Breakpoints from 0 to 13 ns after every clock edge, so that the solver
-* enters each phase edge with a short step. A 1 ns step that landed in an edge
-* was rejected and never recovered, which stopped runs with timestep too small.
-vbreak1 break1 0 pulse(0 1 {10n} 0.25n 0.25n 0.25n {period/2})
-vbreak2 break2 0 pulse(0 1 {10n+1n} 1n 1n 1n {period/2})
-vbreak3 break3 0 pulse(0 1 {10n+6n} 1n 1n 1n {period/2})
-vbreak4 break4 0 pulse(0 1 {10n+10n} 1n 1n 1n {period/2})
-rbreak1 break1 0 1k
-rbreak2 break2 0 1k
-rbreak3 break3 0 1k
-rbreak4 break4 0 1k
+xbreak  edge_breakpoints first=10n half={period/2}
 * Clock and PD through 50 ohm into 100 fF of pad and wiring. The first clock
 * edge comes while PD is still high, so the logic leaves reset as it does in
 * the chip, whatever its state at the start of the run.

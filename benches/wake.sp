@@ -5,6 +5,7 @@ Ronta wake-up from power-down, first code after each release
 
 .include ../circuits/ronta.sp
 .include ../circuits/ronta_control_cosim.sp
+.include edge_breakpoints.sp
 
 * The first release comes about 1 ns before a rising clock edge after a DC-settled
 * sleep, the second about 1 ns after an edge after a short sleep. The input steps
@@ -41,17 +42,7 @@ vinn    vinn_source   0  pwl(0 {vcm-low_mv/2000} {first-10n} {vcm-low_mv/2000} {
 rinp    vinp_source   vinp  5k
 rinn    vinn_source   vinn  5k
 vclk    clk_source    0  pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
-* Breakpoints from 0 to 13 ns after every clock edge, so that the solver
-* enters each phase edge with a short step. A 1 ns step that landed in an edge
-* was rejected and never recovered, which stopped runs with timestep too small.
-vbreak1 break1 0 pulse(0 1 {period/2} 0.25n 0.25n 0.25n {period/2})
-vbreak2 break2 0 pulse(0 1 {period/2+1n} 1n 1n 1n {period/2})
-vbreak3 break3 0 pulse(0 1 {period/2+6n} 1n 1n 1n {period/2})
-vbreak4 break4 0 pulse(0 1 {period/2+10n} 1n 1n 1n {period/2})
-rbreak1 break1 0 1k
-rbreak2 break2 0 1k
-rbreak3 break3 0 1k
-rbreak4 break4 0 1k
+xbreak  edge_breakpoints first={period/2} half={period/2}
 * clock and PD through 50 ohm into 100 fF of pad and wiring
 rclk    clk_source    clk  50
 cclk    clk           0  100f

@@ -1,0 +1,18 @@
+* ==============================================================================
+* edge_breakpoints.sp  Solver breakpoints after every clock edge
+* ==============================================================================
+
+* Breakpoints from 0 to 13 ns after every clock edge, so that the solver
+* enters each phase edge with a short step. A 1 ns step that landed in an edge
+* was rejected and never recovered, which stopped runs with timestep too small.
+* The sources drive dummy resistors and touch no node of the IP.
+.subckt edge_breakpoints params: first=10n half=83.3335n
+vbreak1 break1 0 pulse(0 1 {first}     0.25n 0.25n 0.25n {half})
+vbreak2 break2 0 pulse(0 1 {first+1n}  1n    1n    1n    {half})
+vbreak3 break3 0 pulse(0 1 {first+6n}  1n    1n    1n    {half})
+vbreak4 break4 0 pulse(0 1 {first+10n} 1n    1n    1n    {half})
+rbreak1 break1 0 1k
+rbreak2 break2 0 1k
+rbreak3 break3 0 1k
+rbreak4 break4 0 1k
+.ends edge_breakpoints
