@@ -5,6 +5,7 @@ Ronta residue stage loop-gain testbench
 
 .include ../circuits/opamp.sp
 .include ../circuits/cmfb.sp
+.include ../circuits/bias.sp
 
 .param vcmi = 0.25
 
@@ -41,8 +42,10 @@ Vocmn    ocmn_s   0        {vcm}
 Rocmn    ocmn_s   vocmn    10k
 Cocmn    vocmn    0        1p
 
-Iba      vdda     iba      10u
-Ibn      vddn     ibn      10u
+* Each op-amp takes its current from a bias block at this corner, on the
+* main supply so that the op-amp's own current is read alone.
+Xbiasa   0        iba      biasvcmia vdd   0     bias
+Xbiasn   0        ibn      biasvcmin vdd   0     bias
 
 * ==============================================================================
 * Amplifying configuration
@@ -70,12 +73,12 @@ Vinna    sumpa    inna     0
 * so each gets a 1 GH inductor, open from 1 kHz on, to the level that charge
 * gives it. A summing node sits at its output less VOCM - VCMI, CMC at
 * CMREF - VOCM + CM(out) as the refresh capacitors keep it, and the hold
-* capacitors at VOCM. Vfixpa and Vfixna also move the output for the
-* large-signal gain.
+* capacitors at VOCM. Vfixpa also moves the output for the large-signal
+* gain, and Efixna mirrors it on the other side.
 Lsumpa   sumpa    fixpa    1e9
 Lsumna   sumna    fixna    1e9
 Vfixpa   fixpa    outpa    {vcmi - vcm}
-Vfixna   fixna    outna    {vcmi - vcm}
+Efixna   fixna    outna    vol='2*(vcmi - vcm) - v(fixpa) + v(outpa)'
 Lcmca    cmca     cmcxa    1e9
 Ecmca    cmcxa    0        vol='v(crefa) - v(vocma) + (v(outpa) + v(outna))/2'
 Lauxpa   xopa.auxp vocma   1e9
@@ -368,25 +371,26 @@ echo "feedback_factor = $&beta"
 * ------------------------------------------------------------------------------
 * Large-signal gain over the output swing
 * ------------------------------------------------------------------------------
-* The fixtures move the output by +-0.5 V with the summing nodes at VCMI.
+* The fixtures move the output by +-0.5 V with the summing nodes at VCMI, in
+* DC sweeps out from the middle, so that each point starts from the one
+* before; an operating point found from scratch at either end did not
+* converge at slow.
 let vhi = $vfix - 0.25
 let vlo = $vfix + 0.25
 set vhi = "$&vhi"
 set vlo = "$&vlo"
-alter vfixpa dc = $vhi
-alter vfixna dc = $vlo
-op
+dc vfixpa $vfix $vhi -0.025
+let last = length(v(outpa)) - 1
 let vod = v(outpa) - v(outna)
 let vid = v(inpa) - v(inna)
-set vodhi = "$&vod"
-set vidhi = "$&vid"
-alter vfixpa dc = $vlo
-alter vfixna dc = $vhi
-op
+let gainhi = (vod[last] - $vodz) / (vid[last] - $vidz)
+set gainhi = "$&gainhi"
+dc vfixpa $vfix $vlo 0.025
+let last = length(v(outpa)) - 1
 let vod = v(outpa) - v(outna)
 let vid = v(inpa) - v(inna)
-let gainhi = ($vodhi - $vodz) / ($vidhi - $vidz)
-let gainlo = (vod - $vodz) / (vid - $vidz)
+let gainhi = $gainhi
+let gainlo = (vod[last] - $vodz) / (vid[last] - $vidz)
 let gainsw = 20*log10((gainhi + gainlo)/2 - abs(gainhi - gainlo)/2)
 echo "dc_gain_swing_db = $&gainsw"
 rusage time

@@ -5,6 +5,7 @@ Ronta op-amp offset nulling testbench
 
 .include ../circuits/opamp.sp
 .include ../circuits/cmfb.sp
+.include ../circuits/bias.sp
 
 .param vcmi   = 0.25
 .param period = 166.67n
@@ -16,7 +17,7 @@ Ronta op-amp offset nulling testbench
 
 Vdd      vdd      0        {vdd}
 Vsup     vdd      vdda     0
-Ib       vdda     ib       10u
+Xbias    0        ib       biasvcmi vdd   0     bias    ; the op-amp's current at this corner
 
 Vcmi     cmi_s    0        {vcmi}
 Rcmi     cmi_s    vcmi     2k

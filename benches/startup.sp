@@ -118,6 +118,8 @@ meas tran supply    avg i(vsupply) from=11.5u to=12u
 meas tran leak      avg i(vsupply) from=0.5u  to=0.95u
 
 let ibop_ua = ib_on*1e6
+let ibop_ramp_ua = ib_ramp*1e6
+let ramp_difference_pct = 100*abs(ib_ramp/ib_on - 1)
 let vcmi_v = vcmi_end
 let vcmi_headroom_mv = (limit - vcmi_end)*1e3
 let standin_headroom_mv = (replica - standin)*1e3
@@ -126,7 +128,7 @@ let vcmi_residual_mv = (vcmi_end - vcmi_rest)*1e3
 let vcmi_rise_ns = (vcmi_up - release)*1e9
 let bias_power_uw = -supply*vsupply*1e6
 let pd_current_na = -leak*1e9
-print settle_ns settle_release_ns settle_ramp_ns ibop_ua vcmi_v vcmi_headroom_mv standin_headroom_mv
+print settle_ns settle_release_ns settle_ramp_ns ibop_ua ibop_ramp_ua ramp_difference_pct vcmi_v vcmi_headroom_mv standin_headroom_mv
 print vcmi_kick_mv vcmi_residual_mv vcmi_rise_ns bias_power_uw pd_current_na
 rusage time
 .endc

@@ -21,19 +21,14 @@ crefn   vrefn   0  1n
 * ------------------------------------------------------------------------------
 * Inputs
 * ------------------------------------------------------------------------------
-* The op-amp outputs are modelled by 1 kohm with 1.5 pF per side. The ramp holds
-* nine strobes around each threshold and seven around zero, where SGN is high.
+* The op-amp outputs are modelled by 1 kohm with 1.5 pF per side.
 vinp    insrcp  0  {vcm}
 vinn    insrcn  0  {vcm}
 rinp    insrcp  vinp  5k
 rinn    insrcn  vinn  5k
 
-vramp   ramp    0  pwl(0 -0.205
-+ 40.5n -0.205  123.8n -0.161  207.2n -0.143  290.5n -0.134  373.8n -0.128
-+ 457.2n -0.122  540.5n -0.116  623.8n -0.107  707.2n -0.085  790.5n -0.040
-+ 873.8n -0.016  957.2n -0.005  1040.5n 0.000  1123.8n 0.005  1207.2n 0.016
-+ 1290.5n 0.040  1373.8n 0.085  1457.2n 0.107  1540.5n 0.116  1623.8n 0.122
-+ 1707.2n 0.128  1790.5n 0.134  1873.8n 0.143  1957.2n 0.161  2040.5n 0.205)
+* The differential input is set by alter for each decision of the search.
+vramp   ramp    0  0
 bopp    opsrcp  0  v = {vcm} + v(ramp) / 2
 bopn    opsrcn  0  v = {vcm} - v(ramp) / 2
 rop     opsrcp  outp  1k
@@ -44,8 +39,8 @@ con     outn    0  1.5p
 * ------------------------------------------------------------------------------
 * Control drivers
 * ------------------------------------------------------------------------------
-* STROBE rises every 83.3 ns for 10 ns. SGN is high for strobes 10 to 16 and
-* changes just after STROBE falls, as at the rise of a phase. Each driver input
+* STROBE rises every 83.3 ns for 10 ns, first at 40 ns. SGN is held by alter
+* through each run. Each driver input
 * carries 20 fF of wiring, because 50 ohm on a bare cell input (0.15 ps) stops
 * some mismatch samples with 'timestep too small'.
 vstb    stbsrc  0  pulse(0 {vdd} 40n 1n 1n 10n 83.3333n)
@@ -53,7 +48,7 @@ rstb    stbsrc  stbin  50
 xwstb   stbin   0  cparasitic  c=20f
 xstb    strobe  stbin  vdrv  0  sg13g2_buf_2
 
-vsgn    sgnsrc  0  pwl(0 0 719.2n 0 720.2n {vdd} 1302.5n {vdd} 1303.5n 0)
+vsgn    sgnsrc  0  0
 rsgn    sgnsrc  sgnin  50
 xwsgn   sgnin   0  cparasitic  c=20f
 xsgnb   sgnb    sgnin  vdrv  0  sg13g2_inv_1
@@ -91,36 +86,25 @@ xwvinn  vinn  0  cparasitic  c=50f
 * Measurement
 * ------------------------------------------------------------------------------
 .control
-save v(outp) v(outn) v(h) v(l) v(vdd) v(refsrcp) v(refsrcn) v(vocm) v(xdut.vthh) v(xdut.vthl) i(vsup)
-tran 0.5n 2.1u
-meas tran supply_current avg i(vsup) from=40n to=2.04u
+save v(h) v(l) v(vdd) v(refsrcp) v(refsrcn) v(vocm) v(xdut.vthh) v(xdut.vthl) i(vsup)
+
+* ------------------------------------------------------------------------------
+* Taps and supply over three strobes at zero input
+* ------------------------------------------------------------------------------
+tran 0.5n 250n
+meas tran supply_current avg i(vsup) from=40n to=250n
 let supply_power_uw = -supply_current * v(vdd)[0] * 1e6
 print supply_power_uw
 
-linearize v(outp) v(outn) v(h) v(l) v(vdd) v(refsrcp) v(refsrcn) v(vocm) v(xdut.vthh) v(xdut.vthl)
+linearize v(vdd) v(refsrcp) v(refsrcn) v(vocm) v(xdut.vthh) v(xdut.vthl)
 let step = 0.5n
-let first = 40.5n
-let period = 83.3333n
-let count = 25
-let sign_first = 9
-let sign_last = 15
-let half = v(vdd)[0] / 2
+let supply = v(vdd)[0]
 let span = v(refsrcp)[0] - v(refsrcn)[0]
 let bottom = v(refsrcn)[0]
-
-* input and decisions at each strobe, and tap errors just before it
-let vd = vector(count) * 0
-let hd = vector(count) * 0
-let ld = vector(count) * 0
 let tap_error_mv = 0
 let k = 0
-while k lt count
-  let at = floor((first + k * period - 0.5n) / step + 0.5)
-  let read = floor((first + k * period + 50n) / step + 0.5)
-  let before = floor((first + k * period - 1n) / step + 0.5)
-  let vd[k] = v(outp)[at] - v(outn)[at]
-  let hd[k] = v(h)[read] gt half
-  let ld[k] = v(l)[read] gt half
+while k lt 3
+  let before = floor((40n + k * 83.3333n - 1n) / step + 0.5)
   let high_tap = abs(1e3 * (v(xdut.vthh)[before] - bottom - 0.625 * span))
   let middle_tap = abs(1e3 * (v(vocm)[before] - bottom - 0.5 * span))
   let low_tap = abs(1e3 * (v(xdut.vthl)[before] - bottom - 0.375 * span))
@@ -129,75 +113,67 @@ while k lt count
   let tap_error_mv = tap_error_mv + (low_tap - tap_error_mv) * (low_tap gt tap_error_mv)
   let k = k + 1
 end
+print tap_error_mv
 
-* Each threshold lies midway between the last strobe that decided 0 and the
-* first that decided 1. One beyond the ramp is put half a step past its end.
-
-* lower threshold from L over the whole ramp
-let rise = -1
-let k = 0
-while k lt count
-  if ld[k] gt 0.5 and rise lt 0
-    let rise = k
+* ------------------------------------------------------------------------------
+* Thresholds by bisection
+* ------------------------------------------------------------------------------
+* Each decision is a fresh run with the input held, read 20 ns after the first
+* strobe. Nine halvings of a 250 mV bracket leave 0.5 mV, and the threshold is
+* taken at the bracket's middle. A threshold outside its bracket ends at an
+* edge, 125 mV or more from its target, so it fails its row. The search runs
+* in a plot of its own, and each decision crosses over as a variable.
+set span = "$&span"
+set supply = "$&supply"
+setplot new
+set search_plot = $curplot
+let span = $span
+let bracket_low = vector(3)
+let bracket_high = vector(3)
+let bracket_low[0] = 0
+let bracket_high[0] = 0.25
+let bracket_low[1] = -0.25
+let bracket_high[1] = 0
+let bracket_low[2] = -0.125
+let bracket_high[2] = 0.125
+let found = vector(3)
+let search = 0
+while search lt 3
+  set probe = h
+  if search eq 1
+    set probe = l
   end
-  let k = k + 1
-end
-if rise lt 0
-  let low_threshold = vd[count - 1] + (vd[count - 1] - vd[count - 2]) / 2
-else
-  if rise eq 0
-    let low_threshold = vd[0] - (vd[1] - vd[0]) / 2
-  else
-    let low_threshold = (vd[rise - 1] + vd[rise]) / 2
+  if search eq 2
+    alter vsgn dc = $supply
   end
-end
-
-* upper threshold from H where SGN is low
-let rise = -1
-let k = 0
-while k lt count
-  if hd[k] gt 0.5 and rise lt 0 and (k lt sign_first or k gt sign_last)
-    let rise = k
-  end
-  let k = k + 1
-end
-if rise lt 0
-  let high_threshold = vd[count - 1] + (vd[count - 1] - vd[count - 2]) / 2
-else
-  if rise eq 0
-    let high_threshold = vd[0] - (vd[1] - vd[0]) / 2
-  else
-    let below = rise - 1
-    if rise eq sign_last + 1
-      let below = sign_first - 1
+  let lower = bracket_low[search]
+  let upper = bracket_high[search]
+  let halving = 0
+  while halving lt 9
+    let middle = (lower + upper) / 2
+    alter vramp dc = $&middle
+    tran 0.5n 60n
+    let last = length(v(h)) - 1
+    let decided = v($probe)[last] gt v(vdd)[0] / 2
+    set decided = "$&decided"
+    set decision_plot = $curplot
+    setplot $search_plot
+    destroy $decision_plot
+    if $decided
+      let upper = middle
+    else
+      let lower = middle
     end
-    let high_threshold = (vd[below] + vd[rise]) / 2
+    let halving = halving + 1
   end
+  let found[search] = (lower + upper) / 2
+  let search = search + 1
 end
 
-* sign threshold from H where SGN is high
-let rise = -1
-let k = sign_first
-while k le sign_last
-  if hd[k] gt 0.5 and rise lt 0
-    let rise = k
-  end
-  let k = k + 1
-end
-if rise lt 0
-  let sign_threshold = vd[sign_last] + (vd[sign_last] - vd[sign_last - 1]) / 2
-else
-  if rise eq sign_first
-    let sign_threshold = vd[sign_first] - (vd[sign_first + 1] - vd[sign_first]) / 2
-  else
-    let sign_threshold = (vd[rise - 1] + vd[rise]) / 2
-  end
-end
-
-let high_threshold_error_mv = 1e3 * (high_threshold - span / 4)
-let low_threshold_error_mv = 1e3 * (low_threshold + span / 4)
-let sign_threshold_error_mv = 1e3 * sign_threshold
-print high_threshold_error_mv low_threshold_error_mv sign_threshold_error_mv tap_error_mv
+let high_threshold_error_mv = 1e3 * (found[0] - span / 4)
+let low_threshold_error_mv = 1e3 * (found[1] + span / 4)
+let sign_threshold_error_mv = 1e3 * found[2]
+print high_threshold_error_mv low_threshold_error_mv sign_threshold_error_mv
 rusage time
 .endc
 

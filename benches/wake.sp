@@ -75,21 +75,28 @@ clv     dvalid  0  20f
 .control
 set wr_vecnames
 set wr_singlescale
-save v(pd) v(vinp_source) v(vinn_source) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4)
-+ v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.outp) v(xdut.outn) v(xdut.vocm)
+save v(vdd) v(pd) v(vinp_source) v(vinn_source) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4)
++ v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.outp) v(xdut.outn) v(xdut.vocm) v(xdut.trk) v(xdut.p1e)
 * second release plus twelve cycles
 tran 2n 4.76u
 wrdata dout.txt v(pd) v(vinp_source) v(vinn_source) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4)
 + v(dout3) v(dout2) v(dout1) v(dout0)
 
-* Output common mode at the end of the first residue after each release, at
-* the fall of P1e five and six cycles after the two releases
-meas tran cm_first_p find v(xdut.outp) at=1319.0n
-meas tran cm_first_n find v(xdut.outn) at=1319.0n
-meas tran cm_first_ocm find v(xdut.vocm) at=1319.0n
-meas tran cm_second_p find v(xdut.outp) at=3819.5n
-meas tran cm_second_n find v(xdut.outn) at=3819.5n
-meas tran cm_second_ocm find v(xdut.vocm) at=3819.5n
+* Output common mode at the end of the first residue after each release, R1,
+* read at the fall of P1e that follows the first fall of TRK
+let half = v(vdd)[0]/2
+let first_release = 2.5*166.667n - 1n
+let second_release = first_release + 14*166.667n + 2.5n
+meas tran track_first when v(xdut.trk)=$&half fall=1 td=$&first_release
+meas tran r1_first when v(xdut.p1e)=$&half fall=1 td=$&track_first
+meas tran track_second when v(xdut.trk)=$&half fall=1 td=$&second_release
+meas tran r1_second when v(xdut.p1e)=$&half fall=1 td=$&track_second
+meas tran cm_first_p find v(xdut.outp) at=$&r1_first
+meas tran cm_first_n find v(xdut.outn) at=$&r1_first
+meas tran cm_first_ocm find v(xdut.vocm) at=$&r1_first
+meas tran cm_second_p find v(xdut.outp) at=$&r1_second
+meas tran cm_second_n find v(xdut.outn) at=$&r1_second
+meas tran cm_second_ocm find v(xdut.vocm) at=$&r1_second
 let cm_first = abs((cm_first_p + cm_first_n)/2 - cm_first_ocm)
 let cm_second = abs((cm_second_p + cm_second_n)/2 - cm_second_ocm)
 let cm_error_mv = 1000*cm_first

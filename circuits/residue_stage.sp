@@ -24,10 +24,14 @@ xpre   presetb PRESET VDD VSS sg13g2_inv_1
 * ------------------------------------------------------------------------------
 * Pair A amplifies in P1 and samples in P2, pair B the other way round; only
 * pair A tracks the input, through the bootstrap switches on its bottom plates.
+* Pair B idles on TRK as well. Were its TRK tied low, it would latch the
+* comparators' decisions on the input in the nulling cycles and kick its
+* references into the tied summing nodes, so the held offset would follow the
+* input's first digit.
 xpa    INN INP OUTP OUTN VCMI VREFP VREFN B1PA B2PA BFPA B1NA B2NA BFNA
 +      P2 P1 P2E TRK H L DHA DLA TGA PD VDD VSS cap_pair
 xpb    INN INP OUTP OUTN VCMI VREFP VREFN b1pb b2pb bfpb b1nb b2nb bfnb
-+      P1 P2 P1E VSS H L DHB DLB TGB PD VDD VSS cap_pair
++      P1 P2 P1E TRK H L DHB DLB TGB PD VDD VSS cap_pair
 
 * ------------------------------------------------------------------------------
 * Idle switches
