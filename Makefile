@@ -9,7 +9,8 @@ KIT       = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 INPUTS    = -493,-312,-131,-12,7,187,372,488
 BUILD     = build/rtl
 
-.PHONY: all rtl sizing convert test unit signoff pending cpu-time clean plots
+.PHONY: all rtl layout sizing convert test unit signoff pending cpu-time clean plots \
+        crossings over-range offset-seeds threshold-seeds
 
 all: rtl
 
@@ -73,6 +74,23 @@ cpu-time:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Longer runs outside CI, results recorded in doc/
+# ------------------------------------------------------------------------------
+
+crossings: rtl
+	crossings/run.sh
+	$(PYTHON) crossings/report.py build/crossings doc/crossings.rst
+
+over-range: rtl
+	signoff sim signoff/ronta.toml adc --corner typical --at vin_mv=-600,600 --out build/over_range
+
+offset-seeds:
+	signoff sim signoff/ronta.toml offset --corner typical --samples 30 --out build/offset_seeds
+
+threshold-seeds:
+	signoff sim signoff/ronta.toml sub_adc --corner typical --samples 30 --seed 2 --out build/threshold_seeds
 
 # ------------------------------------------------------------------------------
 # Datasheet plots (needs matplotlib and the sweeps of make sizing)
