@@ -8,7 +8,7 @@ Ronta design review
 1 Findings
 ----------
 
-The plan was reviewed before design work by reviewers who had the requirements and the plan only. Each finding came with a failing case worked by hand, and the plan was fixed before any circuit was drawn. A second review of the plan, again by reading alone, gave findings R2-1 to R2-4. The table below lists every finding, its severity (blocks a row, costs margin, cosmetic), the fix that was made and the bench or run that fails on the fault as found. "Pending" names the later part that brings the covering test.
+The plan was reviewed before design work by reviewers who had the requirements and the plan only. Each finding came with a failing case worked by hand, and the plan was fixed before any circuit was drawn. A second review of the plan, again by reading alone, gave findings R2-1 to R2-4. Findings R3-1 to R3-9 came from running the whole sign-off on the first complete schematic and reading its netlists, benches and logs. The table below lists every finding, its severity (blocks a row, costs margin, cosmetic), the fix that was made and the bench or run that fails on the fault as found. "Pending" names the later part that brings the covering test.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ The plan was reviewed before design work by reviewers who had the requirements a
      - The top plates sample VCMI, so every residue carries twice the op-amp offset. A 5 um2 PMOS pair with NMOS loads gives about 1.8 mV sigma, which is 3.7 LSB sigma at the input against 4 LSB for the DC rows.
      - blocks a row
      - Auxiliary nulling pair with hold capacitors, nulled in the last two tracking cycles.
-     - residue bench prints input_offset_mv; the 30-seed row on it is pending with the mismatch runs.
+     - offset bench, one nulling and one residue step with every device's mismatch drawn (row input_offset, 3 sigma within 1 LSB over 8 samples in CI; make offset-seeds runs 30).
    * - DR-2
      - 20 mV systematic, 2 mV tap and 3 x 20 mV sigma give 82 mV against the 80 mV threshold rows, and a sigma from 30 samples can read 26% high.
      - blocks a row
@@ -98,7 +98,7 @@ The plan was reviewed before design work by reviewers who had the requirements a
      - No judged run gave the op-amp an offset, so a nulling loop that did not null passed every row; a PMOS nulling pair has no headroom at a 0.6 V gate level.
      - blocks a row
      - The nulling pair is budgeted at a 0.6 V gate common mode (NMOS pair); a fixed 5 mV imbalance is imposed in a residue bench.
-     - residue bench with 5 mV on one input device (row stage_nulling_residual, within 0.25 mV at every corner), and the nulling bench (row nulling_residual).
+     - offset bench with 5 mV on one input device (row stage_nulling_residual, within 0.25 mV at every corner), and the nulling bench (row nulling_residual).
    * - R2-3
      - STROBE and the top-plate switches both followed the early phases, so the comparators could fire first and their kickback be sampled.
      - blocks a row
@@ -109,3 +109,48 @@ The plan was reviewed before design work by reviewers who had the requirements a
      - blocks a row
      - The logic changes mode bits at the opposite clock edge, half a cycle early, and kit flip-flops in the phase generator re-time them at the rise of P1 or the fall of P2.
      - adc bench with the re-timing in transistors; the flow's constraint on these outputs is pending with the flow.
+   * - R3-1
+     - Whole-IP runs stopped with 'timestep too small' 9 to 12 ns after clock edges, and the residue bench failed its operating point at slow. A stopped run is a failed row.
+     - blocks a row
+     - Solver breakpoints from 0 to 13 ns after every clock edge in the whole-IP benches, and after every phase edge and digit change in the residue and offset benches; gmin back at its default.
+     - every adc, wake, residue and offset run at the three corners completes (a stopped run fails its rows).
+   * - R3-2
+     - Pair B had TRK tied low, so in the nulling cycles it latched the comparators' decisions on the input and switched its references onto the tied summing nodes. The held offset followed D1, and conversions at slow read -2, -3 and +3 LSB.
+     - blocks a row
+     - Pair B's TRK pin takes TRK, so the idle pair's digit switches nothing.
+     - offset bench, nulled offset with pair B latching +1 and -1 (row offset_digit_shift, 7.47 mV at slow with the fault, 0.008 mV repaired); planted fault pair_b_trk_low.
+   * - R3-3
+     - The residue, loop and nulling benches fed the op-amp an ideal 10 uA, while the bias gives 6.3 uA at slow and 15.5 uA at fast, so GBW, settling and the loops were judged at the wrong current.
+     - costs margin
+     - The benches take IB (and VCMI) from a bias block instance. The op-amp was re-centred on it: 1.05 pF Miller capacitors, a 1.25 um second-stage PMOS and a lower cascode bias.
+     - loop bench (rows opamp_gbw at slow and opamp_gain at fast), residue bench (residue_gain), nulling bench, all on the bias block.
+   * - R3-4
+     - A release with no valid code was given the time to the next PD rise and passed; the wrapper delayed PD by 1 ns; the R1 common mode was read at fixed instants.
+     - blocks a row
+     - A release with no code fails; PD passes the wrapper in 10 ps; R1 is found from the first fall of TRK and the next fall of P1e.
+     - benches/read_dout.py test case wake_no_valid_code; wake bench (rows wake and wake_common_mode).
+   * - R3-5
+     - The residue bench divided the error of steps 2 to 4 by twice the input difference instead of the ideal output difference, so their gain error read at half size.
+     - costs margin
+     - Each step judged against its ideal residue, D = +1 and -1 at 0.34 to 0.48 V out; the sampled input read where the top plates open.
+     - residue bench prints step1_gain_pct to step4_gain_pct (row residue_gain).
+   * - R3-6
+     - The startup bench compared settling with the bias's own final current and printed no current after the ramp, so a bias that never started passed.
+     - blocks a row
+     - IBOP judged against the beta multiplier's current at each corner, and the ramp case against the release case.
+     - rows bias_current_typical, bias_current_slow, bias_current_fast and bias_ramp_current; planted fault start_kick_wrong_gate.
+   * - R3-7
+     - Thresholds were found on a 6 to 18 mV grid, so 30 samples took five values; the slow corner had no threshold row.
+     - costs margin
+     - Bisection to 0.5 mV with a fresh run for each decision.
+     - sub_adc bench (rows threshold_high, threshold_low and sign_threshold over 30 samples, threshold_high_slow and threshold_low_slow).
+   * - R3-8
+     - Sleep current had 8% margin at fast with the clock stopped low only, and the logic and phase generator drew about 2 uA of it.
+     - risks a row
+     - Pending: header on the kit-cell logic.
+     - sleep bench with the clock stopped low and high (row sleep_current).
+   * - R3-9
+     - One whole-IP run took 18 to 22 CPU-minutes and the whole run about 500 CPU-minutes, against 180 for CI on 2 cores.
+     - blocks the CI aim
+     - xtrtol=7, the first conversion judged, each bench simulated only to its last judged instant, and a shorter residue bench.
+     - signoff/cpu_time.py prints the CPU time of every bench and the total in CI.

@@ -1,0 +1,22 @@
+Whole-IP run time and the levers on it
+======================================
+
+The first complete build ran the whole sign-off in about 500 CPU-minutes, of which the 24 adc runs took 394. CI may run on 2 cores with 120 minutes, so the CI job is held to 140 CPU-minutes before the model, the logic and the flow are added. The adc bench at typical and -12 mV was run four ways with the same circuits, all at once on the same 8-core machine. The following table gives the CPU time of each run (ngspice's total analysis time, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+   * - 4 us, reltol 5e-4, trtol lowered to 1 by ngspice for the XSPICE devices
+     - 805 s
+   * - 4 us, reltol 5e-4, xtrtol = 7
+     - 475 s
+   * - 1.96 us (first conversion judged), reltol 5e-4, xtrtol = 7
+     - 220 s
+   * - 1.96 us, reltol 1e-3, xtrtol = 7
+     - 200 s
+
+xtrtol and the shorter run are kept. Loosening reltol saves only 9%. The earlier stops came at 1e-3 (note 'Whole-IP runs were slow at the project's tolerance'), so it is not taken.
+
+Among the block benches, the residue bench's second conversion now starts one cycle earlier (2.02 to 1.69 us), and the threshold search costs about the same as the old ramp. Mismatch of the offset, which needs a whole nulling and one residue step per sample, runs 8 samples in CI and 30 with make offset-seeds. signoff/cpu_time.py prints every bench's CPU time and the total at the end of each CI run.
