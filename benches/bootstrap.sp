@@ -30,6 +30,23 @@ Vpd_source    pd_src  0       pwl(0 0 0.5u 0 0.501u {vdd})
 Rpd_source    pd_src  pd_in   50
 Xpd_driver    pd      pd_in   vdd     0       sg13g2_inv_1
 
+* Solver breakpoints every 0.5 ns for 8 ns after each edge of EN, so the step
+* stays short while the boost capacitor recharges. With longer steps the gear
+* method overshoots VDD there by about 1 mV, which reads as stress on the
+* devices across the capacitor. The sources drive dummy resistors only.
+Vbreak1       break1  0       pulse(0 1 1.0013u 0.5n 0.5n 0.5n 2n 4)
+Vbreak2       break2  0       pulse(0 1 2.2513u 0.5n 0.5n 0.5n 2n 4)
+Vbreak3       break3  0       pulse(0 1 3.0013u 0.5n 0.5n 0.5n 2n 4)
+Vbreak4       break4  0       pulse(0 1 4.2513u 0.5n 0.5n 0.5n 2n 4)
+Vbreak5       break5  0       pulse(0 1 5.0013u 0.5n 0.5n 0.5n 2n 4)
+Vbreak6       break6  0       pulse(0 1 6.2513u 0.5n 0.5n 0.5n 2n 4)
+Rbreak1       break1  0       1k
+Rbreak2       break2  0       1k
+Rbreak3       break3  0       1k
+Rbreak4       break4  0       1k
+Rbreak5       break5  0       1k
+Rbreak6       break6  0       1k
+
 * ------------------------------------------------------------------------------
 * Switch and capacitors
 * ------------------------------------------------------------------------------
@@ -65,7 +82,7 @@ Itest_f       vin     bf      pwl(0 0 3.04u 0 3.045u 100u 4.22u 100u 4.225u 0)
 
 .control
 save i(vsupply) v(bs1) v(bs2) v(bf) v(vin) v(vdd) v(xbs.boost) v(xbs.top) v(xbs.bottom)
-+ v(xbs.control) v(xbs.cascode) v(xbs.on) v(xbs.park) v(xbs.ground) v(xbs.drain)
++ v(xbs.control) v(xbs.cascode) v(xbs.on) v(xbs.ground) v(xbs.drain)
 tran 15.625p 6.5u 0 1n
 
 * On-resistance over the ramp, VIN 0.25 to 0.95 V
@@ -111,7 +128,7 @@ let stress4  = dev(v(xbs.bottom),         v(xbs.ground),         0)
 let stress5  = dev(v(xbs.top),            v(xbs.boost),          v(vdd))
 let stress6  = dev(v(xbs.boost),          v(xbs.control),        v(xbs.top))
 let stress7  = dev(v(xbs.bottom),         v(xbs.boost),          v(vin))
-let stress8  = dev(v(xbs.control),        v(xbs.park),           v(vdd))
+let stress8  = dev(v(xbs.control),        v(xbs.boost),          v(xbs.top))
 let stress9  = dev(v(xbs.control),        v(xbs.on),             v(xbs.bottom))
 let stress10 = dev(v(xbs.control),        v(xbs.boost),          v(xbs.bottom))
 let stress11 = dev(v(xbs.boost),          v(vdd),                v(xbs.cascode))

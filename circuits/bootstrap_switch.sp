@@ -17,7 +17,6 @@ Xoff_delay    late    off     VDD     VSS     sg13g2_dlygate4sd1_1
 Xon_gate      on      off     VDD     VSS     sg13g2_inv_1
 Xground_gate  ground  off     late    VDD     VSS     sg13g2_or2_1
 Xdrain_gate   drain   off     late    VDD     VSS     sg13g2_and2_1
-Xpark_gate    park    off     late    VDD     VSS     sg13g2_nand2_1
 
 * ------------------------------------------------------------------------------
 * Switches
@@ -43,7 +42,7 @@ Xcharge_p     top     boost   VDD     top     sg13_lv_pmos w=2u   l=0.13u ng=1 a
 
 Xconnect_p    boost   control top     top     sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u  ; slow enough for charge_n to hold the plate
 Xinput_n      bottom  boost   VIN     VSS     sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u
-Xhold_p       control park    VDD     VDD     sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u  ps=2.58u
+Xhold_p       control boost   top     top     sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u  ps=2.58u  ; returns control to the top plate, so both rise together
 Xstart_n      control on      bottom  VSS     sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u  ps=2.58u
 Xfollow_n     control boost   bottom  VSS     sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u  ps=2.58u  ; keeps control at VIN when start_n is weak
 Xboost_wire   boost   VSS     cparasitic c=10f

@@ -2,6 +2,8 @@
 * cap_pair.sp  Residue capacitor pair with switches and digit latch
 * ==============================================================================
 
+.include output_switch.sp
+
 .subckt cap_pair SUMP SUMN OUTP OUTN VCMI VREFP VREFN B1P B2P BFP B1N B2N BFN
 + PS PA PSE TRK H L DH DL TG PD VDD VSS
 
@@ -40,23 +42,14 @@ xtsn  TN  amp   SUMN  VSS  sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8
 * ------------------------------------------------------------------------------
 * Bottom plates to the op-amp output
 * ------------------------------------------------------------------------------
-* Plain transmission gates: switch_ron 4/8 gives 1.1 kohm at 0.6 V at typical
-* and 8 kohm at slow -40 C, so these need a boosted gate for the corners.
-xs1pn  B1P  samp   OUTP  VSS  sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; switch_ron 4/8
-xs1pp  B1P  sampb  OUTP  VDD  sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-xs2pn  B2P  samp   OUTP  VSS  sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xs2pp  B2P  sampb  OUTP  VDD  sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-xs1nn  B1N  samp   OUTN  VSS  sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xs1np  B1N  sampb  OUTN  VDD  sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-xs2nn  B2N  samp   OUTN  VSS  sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xs2np  B2N  sampb  OUTN  VDD  sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-
-* Cf stays on the output from sampling into amplifying, and leaves it only
-* while the pair tracks the input.
-xfpn   BFP  trkb   OUTP  VSS  sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=9.52u ps=17.4u   ; switch_ron 8/16, 0.5 kohm in series with Cf
-xfpp   BFP  trkd   OUTP  VDD  sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=17.5u ps=33.4u
-xfnn   BFN  trkb   OUTN  VSS  sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=9.52u ps=17.4u
-xfnp   BFN  trkd   OUTN  VDD  sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=17.5u ps=33.4u
+* Bootstrapped NMOS switches, since a transmission gate at 1.08 V can leave both
+* devices in weak inversion near mid-rail. Cf stays on the output from sampling
+* into amplifying, and leaves it only while the pair tracks the input. Its two
+* switches in parallel match Cf, which is twice a Cs half.
+xosp   OUTP  B1P  B2P  samp  PD  VDD  VSS  output_switch
+xofp   OUTP  BFP  BFP  trkb  PD  VDD  VSS  output_switch
+xosn   OUTN  B1N  B2N  samp  PD  VDD  VSS  output_switch
+xofn   OUTN  BFN  BFN  trkb  PD  VDD  VSS  output_switch
 
 * ------------------------------------------------------------------------------
 * Reference switches
