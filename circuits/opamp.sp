@@ -64,10 +64,10 @@ Xmmon     o1n     mirn    VDD     VDD   sg13_lv_pmos w=2u      l=1u    ng=1  ad=
 * ------------------------------------------------------------------------------
 Xm6p      c2p     o1p     VSS     VSS   sg13_lv_nmos w=32.4u   l=1u    ng=18 ad=6.43p   as=6.43p   pd=41.3u   ps=41.3u   ; 110 uA, mirrors the loads 18:8; gmid_nmos_typical L=1.00 gm/ID=12
 Xmc2p     OUTP    vcas    c2p     VSS   sg13_lv_nmos w=28.8u   l=0.5u  ng=18 ad=5.71p   as=5.71p   pd=37.5u   ps=37.5u   ; cascode, saturated down to 0.35 V; gmid_nmos_typical L=0.50 gm/ID=14
-Xm7p      OUTP    CMC     VDD     VDD   sg13_lv_pmos w=171u    l=1.25u ng=18 ad=33.9p   as=33.9p   pd=191u    ps=191u    ; long for gain at fast, 85 C and 1.55 times the current; 0.23 V VSD at 0.85 V out, slow
+Xm7p      OUTP    CMC     VDD     VDD   sg13_lv_pmos w=102.6u  l=0.75u ng=18 ad=20.3p   as=20.3p   pd=115u    ps=115u    ; 0.23 V VSD at 0.85 V out, slow; gmid_pmos_typical L=0.75 gm/ID=12
 Xm6n      c2n     o1n     VSS     VSS   sg13_lv_nmos w=32.4u   l=1u    ng=18 ad=6.43p   as=6.43p   pd=41.3u   ps=41.3u   ; as m6p
 Xmc2n     OUTN    vcas    c2n     VSS   sg13_lv_nmos w=28.8u   l=0.5u  ng=18 ad=5.71p   as=5.71p   pd=37.5u   ps=37.5u   ; as mc2p
-Xm7n      OUTN    CMC     VDD     VDD   sg13_lv_pmos w=171u    l=1.25u ng=18 ad=33.9p   as=33.9p   pd=191u    ps=191u    ; as m7p
+Xm7n      OUTN    CMC     VDD     VDD   sg13_lv_pmos w=102.6u  l=0.75u ng=18 ad=20.3p   as=20.3p   pd=115u    ps=115u    ; as m7p
 
 * ------------------------------------------------------------------------------
 * Miller compensation
@@ -99,7 +99,7 @@ Xmc1r     o1r     vcas    c1r     VSS   sg13_lv_nmos w=1.6u    l=0.5u  ng=1  ad=
 Xmdr      c1r     o1r     VSS     VSS   sg13_lv_nmos w=1.8u    l=1u    ng=1  ad=0.612p  as=0.612p  pd=4.28u   ps=4.28u   ; replica of the loads
 Xm6r      c2r     o1r     VSS     VSS   sg13_lv_nmos w=1.8u    l=1u    ng=1  ad=0.612p  as=0.612p  pd=4.28u   ps=4.28u   ; replica of m6p
 Xmc2r     CMREF   vcas    c2r     VSS   sg13_lv_nmos w=1.6u    l=0.5u  ng=1  ad=0.544p  as=0.544p  pd=3.88u   ps=3.88u   ; replica of mc2p
-Xm7r      CMREF   CMREF   VDD     VDD   sg13_lv_pmos w=9.5u    l=1.25u ng=1  ad=3.23p   as=3.23p   pd=19.7u   ps=19.7u   ; replica of m7p
+Xm7r      CMREF   CMREF   VDD     VDD   sg13_lv_pmos w=5.7u    l=0.75u ng=1  ad=1.94p   as=1.94p   pd=12.1u   ps=12.1u   ; replica of m7p
 
 * ------------------------------------------------------------------------------
 * Hold switches and capacitors
