@@ -2,7 +2,9 @@
 # Makefile  Ronta build, conversion, tests and sign-off
 # ==============================================================================
 
-PYTHON   ?= python3
+VENV      = build/venv
+PYTHON   ?= $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 KIT       = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -29,8 +31,26 @@ $(BUILD)/ronta_control.json: rtl/ronta_control.sv rtl/synth.ys
 	cp $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(BUILD)/typical.lib
 	TMPDIR=/tmp yosys -q -l $(BUILD)/synth.log -s rtl/synth.ys
 
-$(BUILD)/ronta_control.spice: $(BUILD)/ronta_control.json rtl/spice_netlist.py
+$(BUILD)/ronta_control.spice: $(BUILD)/ronta_control.json rtl/spice_netlist.py | $(VENV)/bin/python
 	$(PYTHON) rtl/spice_netlist.py $< $(KIT)/spice/sg13g2_stdcell.spice $@
+
+# ------------------------------------------------------------------------------
+# Python with NumPy and gdstk
+# ------------------------------------------------------------------------------
+
+$(VENV)/bin/python:
+	/usr/bin/python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -c "import numpy" 2>/dev/null || $(VENV)/bin/pip install -q numpy
+	$(VENV)/bin/pip install -q gdstk==1.0.3
+
+# ------------------------------------------------------------------------------
+# Residue stage layout
+# ------------------------------------------------------------------------------
+
+layout: build/gds/residue_stage.gds
+
+build/gds/residue_stage.gds: layout/residue_stage.py | $(VENV)/bin/python
+	$(PYTHON) layout/residue_stage.py $@
 
 # ------------------------------------------------------------------------------
 # Sizing tables
@@ -52,18 +72,22 @@ convert: rtl
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: rtl
+test: rtl layout | $(VENV)/bin/python
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 	$(PYTHON) model/budget.py
 	@echo "--- signoff/pending"
 	@cat signoff/pending
-	signoff run signoff/ronta.toml; status=$$?; \
-	$(PYTHON) signoff/cpu_time.py build/signoff/ronta; exit $$status
+	signoff run signoff/residue_stage.toml; stage=$$?; \
+	signoff run signoff/ronta.toml; whole=$$?; \
+	$(PYTHON) signoff/cpu_time.py build/signoff/residue_stage; \
+	$(PYTHON) signoff/cpu_time.py build/signoff/ronta; \
+	[ $$stage -eq 0 ] && [ $$whole -eq 0 ]
 
-unit:
+unit: | $(VENV)/bin/python
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/residue_stage.toml
 	signoff run signoff/ronta.toml
 
 pending:
@@ -79,14 +103,14 @@ clean:
 # Longer runs outside CI, results recorded in doc/
 # ------------------------------------------------------------------------------
 
-crossings: rtl
+crossings: rtl layout
 	crossings/run.sh
 	$(PYTHON) crossings/report.py build/crossings doc/crossings.rst
 
-over-range: rtl
+over-range: rtl layout
 	signoff sim signoff/ronta.toml adc --corner typical --at vin_mv=-600,600 --out build/over_range
 
-offset-seeds:
+offset-seeds: layout
 	signoff sim signoff/ronta.toml offset --corner typical --samples 30 --out build/offset_seeds
 
 threshold-seeds:

@@ -98,17 +98,4 @@ xg3n   g3n   g3p         VDD VSS sg13g2_inv_1
 xg4p   g4p   amp  nup    VDD VSS sg13g2_nand2_1
 xg4n   g4n   g4p         VDD VSS sg13g2_inv_1
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-xwtp   TP    VSS  cparasitic c=12f
-xwtn   TN    VSS  cparasitic c=12f
-xwb1p  B1P   VSS  cparasitic c=4f
-xwb2p  B2P   VSS  cparasitic c=4f
-xwbfp  BFP   VSS  cparasitic c=6f
-xwb1n  B1N   VSS  cparasitic c=4f
-xwb2n  B2N   VSS  cparasitic c=4f
-xwbfn  BFN   VSS  cparasitic c=6f
-xwtg   TG    VSS  cparasitic c=8f
-
 .ends cap_pair

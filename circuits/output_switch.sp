@@ -28,8 +28,6 @@ Xswitch_2     OUT     boost   BOT2    VSS     sg13_lv_nmos w=3u    l=0.13u ng=1 
 * ------------------------------------------------------------------------------
 
 Xboost_cap    top     bottom  cap_cmim w=12.84u l=12.84u                                                                 ; 250 fF, gate 0.82 to 0.87 VDD above OUT
-Xboost_plate  bottom  VSS     cparasitic c=12f
-Xboost_well   top     VSS     cparasitic c=5f                                                                            ; n-well of the three PMOS on the top plate
 Xcharge_n     bottom  ground  VSS     VSS     sg13_lv_nmos w=2u    l=0.13u ng=1 ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u   ; outruns input_n at turn-off
 Xcharge_p     top     boost   VDD     top     sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u  ps=2.58u   ; recharges the top plate within 5 ns
 
@@ -44,7 +42,6 @@ Xinput_n      bottom  boost   OUT     VSS     sg13_lv_nmos w=0.5u  l=0.13u ng=1 
 Xhold_p       control boost   top     top     sg13_lv_pmos w=0.5u  l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u  ps=1.58u
 Xstart_n      control on      bottom  VSS     sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u  ps=2.58u   ; overpowers hold_p at turn-on
 Xfollow_n     control boost   bottom  VSS     sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u  ps=1.58u   ; holds control at OUT where start_n is weak
-Xboost_wire   boost   VSS     cparasitic c=6f
 
 * ------------------------------------------------------------------------------
 * Discharge

@@ -43,12 +43,4 @@ xtin   INN   TIE  VCMI  VSS  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd
 xshn   OUTP  SHT  OUTN  VSS  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; a few kohm is enough to equalize in a phase
 xshp   OUTP  SHTB OUTN  VDD  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-xwinp  INP   VSS  cparasitic c=15f
-xwinn  INN   VSS  cparasitic c=15f
-xwop   OUTP  VSS  cparasitic c=40f
-xwon   OUTN  VSS  cparasitic c=40f
-
 .ends residue_stage
