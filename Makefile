@@ -74,6 +74,9 @@ convert: rtl
 
 test: rtl layout | $(VENV)/bin/python
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+	$(PYTHON) layout/rule_check.py build/gds/residue_stage.gds --cell residue_stage | tee build/rule_check.txt
+	grep -qx 'lu_b_violations = 0' build/rule_check.txt
+	grep -qx 'wide_space_violations = 0' build/rule_check.txt
 	$(PYTHON) model/budget.py
 	@echo "--- signoff/pending"
 	@cat signoff/pending
