@@ -147,8 +147,8 @@ The plan was reviewed before design work by reviewers who had the requirements a
    * - R3-8
      - Sleep current had 8% margin at fast with the clock stopped low only, and the logic and phase generator drew about 2 uA of it.
      - risks a row
-     - Pending: header on the kit-cell logic.
-     - sleep bench with the clock stopped low and high (row sleep_current).
+     - Pending: a header on the kit-cell logic and the phase generator was drawn and simulated, but with it 5 of the 8 adc runs at slow stopped with timestep too small, so it is not in the design (note on the logic header). The sleep bench now rests the clock low and then high and lists the current by block.
+     - sleep bench with the clock stopped low and high, current by block (row sleep_current).
    * - R3-9
      - One whole-IP run took 18 to 22 CPU-minutes and the whole run about 500 CPU-minutes, against 180 for CI on 2 cores.
      - blocks the CI aim
