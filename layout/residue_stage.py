@@ -8,6 +8,7 @@ import math
 import os
 import struct
 import zlib
+from bisect import bisect_left
 
 import gdstk
 
@@ -495,22 +496,27 @@ def draw_rppd(place, a, b, width, length):
 # ------------------------------------------------------------------------------
 # Columns 1 to 8 carry the top plates, mirrored about the centre, so every
 # group of units has its centroid in the middle of the array. Within a column
-# Cs halves sit at the ends and Cf between them, turned over in the mirror
-# column. Row 0, columns 0 and 9 and the corners are dummies tied to VSS through
-# a Metal5 band; the row next to the channel holds dummies under the top-plate
-# straps, shorted onto their column's top plate.
+# the Cs halves take the two rows next to the ring and Cf the two next to the
+# straps, turned over in the mirror column. Cs and Cf of one side then hold
+# one unit in each row, and each unit's wiring depends only on its row, so
+# their plate-to-plate wiring is equal. Each side borders the other side of
+# its own pair where it can, because the other pair's bottom plates follow
+# the output while this pair amplifies. Row 0, columns 0 and 9 and the
+# corners are dummies tied to VSS through a Metal5 band; the row next to the
+# channel holds dummies under the top-plate straps, shorted onto their
+# column's top plate.
 
-UNIT, UNIT_PITCH = 9.08, 11.0
-ARRAY_COLUMNS = [("xpa", "P"), ("xpb", "N"), ("xpb", "P"), ("xpa", "N"),
-                 ("xpa", "N"), ("xpb", "P"), ("xpb", "N"), ("xpa", "P")]
-ARRAY_ROWS = ["cs1", "cf", "cf", "cs2"]
-SLOTS = [1.0, 2.2, 3.4, 4.6]            # bottom-plate stubs by row
-STRAP_SLOT = 6.5
+UNIT, UNIT_PITCH, COLUMN_PITCH = 9.08, 11.0, 12.2
+ARRAY_COLUMNS = [("xpa", "P"), ("xpa", "N"), ("xpb", "N"), ("xpb", "P"),
+                 ("xpb", "P"), ("xpb", "N"), ("xpa", "N"), ("xpa", "P")]
+ARRAY_ROWS = ["cs1", "cs2", "cf", "cf"]
+SLOTS = [2.6, 3.8, 5.0, 6.2]            # bottom-plate stubs by row
+STRAP_SLOT = 8.0
 BAND = 1.6
 
 
 def array_size():
-    width = 10 * UNIT_PITCH - UNIT_PITCH + UNIT + 1.2 + 2 * BAND
+    width = 9 * COLUMN_PITCH + UNIT + 1.2 + 2 * BAND
     height = 6 * UNIT_PITCH - UNIT_PITCH + UNIT + 1.2 + BAND + 2.0
     return width, height
 
@@ -520,7 +526,7 @@ def draw_array(canvas, x, top, pairs):
     width, height = array_size()
     origin_x = x + BAND + 0.6
     origin_y = top - height + BAND + 0.6
-    unit = lambda c, r: Placed(canvas, origin_x + c * UNIT_PITCH, origin_y + r * UNIT_PITCH, False)
+    unit = lambda c, r: Placed(canvas, origin_x + c * COLUMN_PITCH, origin_y + r * UNIT_PITCH, False)
     place = Placed(canvas, origin_x, origin_y, False)
     used, terminals = {}, place.terminals
 
@@ -558,8 +564,13 @@ def draw_array(canvas, x, top, pairs):
                     p.rect(TOPMETAL1, 0.345, out - 0.65, UNIT - 0.345, UNIT - 0.345)
                     p.square(TOPVIA1, UNIT / 2, out, 0.42)
 
-    # VSS band round the ring, open at the channel side
-    right = 9 * UNIT_PITCH + UNIT + 0.6
+    # VSS band round the ring, open at the channel side, and a VSS line
+    # between every two columns, which screens each top plate from the bottom
+    # plates of the next column
+    right = 9 * COLUMN_PITCH + UNIT + 0.6
+    for c in range(9):
+        middle = c * COLUMN_PITCH + (UNIT + COLUMN_PITCH) / 2
+        place.rect(METAL5, middle - 0.15, -0.6 - BAND, middle + 0.15, 5 * UNIT_PITCH + UNIT + 0.6)
     place.rect(METAL5, -0.6 - BAND, -0.6 - BAND, -0.6, 5 * UNIT_PITCH + UNIT + 0.6)
     place.rect(METAL5, right, -0.6 - BAND, right + BAND, 5 * UNIT_PITCH + UNIT + 0.6)
     place.rect(METAL5, -0.6 - BAND, -0.6 - BAND, right + BAND, -0.6)
@@ -731,16 +742,27 @@ class StdCells:
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# Lower row, left to right: pair A output switches with their boost
-# capacitors, the hold capacitors at the array edge, the array, the input quad,
-# the first-stage loads and second-stage NMOS, the Miller and CMFB capacitors,
-# pair B output switches. Upper row: output switch logic of pair A, the digit
-# and phase logic of both pairs, the reference, top-plate, idle and hold
-# switches across the channel from the array, the rest of the op-amp above the
-# quad, the CMFB switches, output switch logic of pair B.
+# The P half of the output path sits in the lower row and the N half in the
+# upper row, both left of the array, so OUTP and OUTN take the two outer
+# levels of the channel over the same stretch and never run side by side.
+# Lower row, left to right: the P output switches of both pairs, the output
+# short, the P second stage with its Miller capacitor, the P CMFB sense
+# switches and capacitors, the P hold switches, the hold capacitors at the
+# array edge, the array, the top-plate and idle switches, the input quad, the
+# first-stage loads, the CMFB refresh capacitors and the bias. Upper row: all
+# output switch logic, the N counterparts of the output path, the nulling pair
+# above the hold capacitors, the reference switches across the channel from
+# the array, the digit and phase logic, the tail and the CMFB refresh
+# switches.
 
 GAP = 1.2
 QUAD_PITCH = 1.6
+
+# The hold switches join an output to a hold node, so their source and drain
+# columns are drawn three times the usual distance apart, and turned round so
+# that the output column comes first and its track ends before the hold node's
+# stubs rise.
+WIDE_PITCH = {name: 2.4 for name in ("Xmhpn", "Xmhpp", "Xmhnn", "Xmhnp")}
 
 
 def reference_mos(pair):
@@ -748,21 +770,65 @@ def reference_mos(pair):
 
 
 def output_switch_group(pair, switch):
-    """One output switch: its boost capacitor, then its transistors."""
-    return [f"{pair}.{switch}.{n}" for n, *_ in OUTPUT_SWITCH_CAP + OUTPUT_SWITCH_MOS]
+    """One output switch: its boost capacitor, then its transistors, those on OUT last."""
+    last = ["Xinput_n", "Xswitch_1", "Xswitch_2"]
+    names = [n for n, *_ in OUTPUT_SWITCH_CAP] + [n for n, *_ in OUTPUT_SWITCH_MOS if n not in last] + last
+    return [f"{pair}.{switch}.{n}" for n in names]
 
 
 def logic_cells(pair):
     return [f"{pair}.{n}" for n, *_ in CAP_PAIR_CELLS]
 
 
-def switch_cells(pair):
-    return [f"{pair}.{switch}.{n}" for switch, _ in CAP_PAIR_SWITCHES for n, *_ in OUTPUT_SWITCH_CELLS]
+def switch_cells(pair, switches):
+    return [f"{pair}.{switch}.{n}" for switch in switches for n, *_ in OUTPUT_SWITCH_CELLS]
 
 
 def top_plate_mos():
     return [f"{pair}.{n}" for pair in ("xpa", "xpb") for n, *_ in CAP_PAIR_MOS if n.startswith("xt")] + \
-           ["xtip", "xtin", "xshn", "xshp"]
+           ["xtip", "xtin"]
+
+
+class Row:
+    """One row of devices, drawn left to right; the lower row is mirrored so
+    that the terminals of both rows face the channel."""
+
+    def __init__(self, canvas, lower, devices):
+        self.canvas, self.lower, self.x, self.terminals = canvas, lower, 0.0, []
+        self.mos, self.caps, self.res = devices
+
+    def place(self, names):
+        for name in names:
+            if name in self.caps:
+                self.cap(name)
+            elif name in self.res:
+                self.resistor(name)
+            else:
+                self.transistor(name, pitch=WIDE_PITCH.get(name.split(".")[-1]))
+
+    def transistor(self, name, x=None, y=None, pitch=None, fingers=None, width=None):
+        kind, d, g, s, b, w, l, ng = self.mos[name]
+        x = self.x if x is None else x
+        y = (-1.0 if self.lower else 1.0) if y is None else y
+        left = mos_extent(l, fingers or ng, pitch, (width or w) / (fingers or ng))[1]
+        p = Placed(self.canvas, x - left, y, self.lower)
+        nets = (s, g, d, b) if name.split(".")[-1] in WIDE_PITCH else (d, g, s, b)
+        size = draw_mos(p, kind, nets, width or w, l, fingers or ng, pitch)
+        self.terminals.extend(p.terminals)
+        self.x = max(self.x, x + size + GAP)
+        return size
+
+    def cap(self, name):
+        side = self.caps[name][2]
+        y = -(side + 3.2) if self.lower else side + 3.2
+        p = Placed(self.canvas, self.x + 0.6, y, not self.lower)
+        self.x += draw_cap(p, *self.caps[name]) + GAP
+        self.terminals.extend(p.terminals)
+
+    def resistor(self, name):
+        p = Placed(self.canvas, self.x + 0.7, -1.0 if self.lower else 1.0, self.lower)
+        self.x += draw_rppd(p, *self.res[name]) + GAP + 0.6
+        self.terminals.extend(p.terminals)
 
 
 def build(library):
@@ -771,108 +837,85 @@ def build(library):
     library.add(top)
     upper_cell = gdstk.Cell("upper")
     std = StdCells(library)
-    lower, upper = [], []            # terminals of the two rows
-    array_width = array_size()[0]
-
-    def place_mos(canvas, name, x, y, mirror, pitch=None, fingers=None, width=None):
-        kind, d, g, s, b, w, l, ng = mos[name]
-        p = Placed(canvas, x - mos_extent(l, fingers or ng, pitch, (width or w) / (fingers or ng))[1], y, mirror)
-        size = draw_mos(p, kind, (d, g, s, b), width or w, l, fingers or ng, pitch)
-        (lower if mirror else upper).extend(p.terminals)
-        return size
-
-    # upper row, drawn with its lower edge at y = 0 and moved up later
-    canvas = Canvas(upper_cell)
     used = []
-
-    def mos_group(names, x):
-        for name in names:
-            x += place_mos(canvas, name, x, 1.0, False) + GAP
-        return x
-
-    def cell_group(names, x):
-        x, terminals = std.place_row(canvas, x, 0.6, names, cells, used)
-        upper.extend(terminals)
-        x, terminals = std.rails(canvas, x, 0.6)
-        upper.extend(terminals)
-        return x + GAP
-
-    def res_group(names, x):
-        for name in names:
-            p = Placed(canvas, x + 0.7, 1.0, False)
-            x += draw_rppd(p, *res[name]) + GAP + 0.6
-            upper.extend(p.terminals)
-        return x
-
+    low = Row(Canvas(top), True, (mos, caps, res))
+    high = Row(Canvas(upper_cell), False, (mos, caps, res))
     op = lambda names: [f"xop.{n}" for n in names.split()]
+    cm = lambda names: [f"xcm.{n}" for n in names.split()]
 
-    def lower_extent(mos_names, cap_names):
-        extents = [mos_extent(mos[n][6], mos[n][7], None, mos[n][5] / mos[n][7]) for n in mos_names]
-        width = sum(right - left + GAP for _, left, right in extents)
-        return width + sum(caps[n][2] + 1.2 + GAP for n in cap_names)
+    def cell_group(names):
+        x, terminals = std.place_row(high.canvas, high.x, 0.6, names, cells, used)
+        high.terminals.extend(terminals)
+        x, terminals = std.rails(high.canvas, x, 0.6)
+        high.terminals.extend(terminals)
+        high.x = x + GAP
 
-    switches_a = [n for s, _ in CAP_PAIR_SWITCHES for n in output_switch_group("xpa", s)]
-    switches_b = [n for s, _ in CAP_PAIR_SWITCHES for n in output_switch_group("xpb", s)]
-    x = cell_group(switch_cells("xpa"), 0.0)
-    x = cell_group(logic_cells("xpb") + logic_cells("xpa"), x)
-    array_x = max(x + 12.0, lower_extent([n for n in switches_a if n in mos], [n for n in switches_a if n in caps]) +
-                  UNIT + 1.8)
-    x = mos_group(reference_mos("xpa") + top_plate_mos() + reference_mos("xpb") +
-                  op("Xmhpn Xmhpp Xmdpn Xmdpp Xmhnn Xmhnp Xmdnn Xmdnp"), array_x - 12.0)
-    quad_x = array_x + array_width + 2.0
-    x = mos_group(op("Xmtail Xmmdp Xmmop Xmpdo1p Xmpumirp"), max(x, quad_x))
-    x = res_group(op("Xrzp Xrzn"), x)
-    x = mos_group(op("Xmpdo1n Xmpumirn Xmmon Xmmdn Xm7p Xmpdoutp Xmpdoutn Xm7n Xmpucmc"), x)
-    x = mos_group([f"xcm.{n}" for n, *_ in CMFB_MOS], x)
-    x = mos_group(op("Xmpb Xmpupbias Xmpc Xmpr Xmpdo1r Xm7r Xmpucmref Xmauxp Xmatt Xmatb Xmauxn "
-                     "Xmpdauxp Xmpdauxn Xmibt Xmibb Xmpdib Xmn1t Xmn1b Xmcb Xmpdvcas Xmc1r Xmdr Xm6r Xmc2r"), x)
-    x = res_group(op("Xrc"), x)
-    x = cell_group(["xpre", "xop.Xinv"], x)
-    cell_group(switch_cells("xpb"), x)
+    def align(*rows):
+        x = max(row.x for row in rows)
+        for row in rows:
+            row.x = x
 
-    # lower row, its upper edge at y = 0
-    canvas = Canvas(top)
+    def switches(side):
+        return [n for pair in ("xpa", "xpb") for switch in (f"xos{side}", f"xof{side}")
+                for n in output_switch_group(pair, switch)]
 
-    def cap_group(names, x):
-        for name in names:
-            p = Placed(canvas, x + 0.6, -(caps[name][2] + 3.2), False)
-            x += draw_cap(p, *caps[name]) + GAP
-            lower.extend(p.terminals)
-        return x
+    # output switch logic, then the two output halves
+    cell_group([n for side in "pn" for pair in ("xpa", "xpb")
+                for n in switch_cells(pair, (f"xos{side}", f"xof{side}"))])
+    low.x = high.x
+    low.place(switches("p"))
+    high.place(switches("n"))
+    align(low, high)
+    low.place(["xshn", "xshp"] + op("Xm7p Xmc2p Xmpdoutp Xccp Xrzp Xm6p"))
+    high.place(op("Xm7n Xmc2n Xmpdoutn Xccn Xrzn Xm6n"))
+    low.place(cm("Xmspn Xmspp Xmppn Xmppp Xcsp0 Xcsp1"))
+    high.place(cm("Xmsnn Xmsnp Xmpnn Xmpnp Xcsn0 Xcsn1"))
+    align(low, high)
 
-    def lower_group(names, x):
-        for name in names:
-            x = cap_group([name], x) if name in caps else x + place_mos(canvas, name, x, -1.0, True) + GAP
-        return x
-
-    x = lower_group(switches_a, 0.0)
+    # hold switches on each side of the channel, the hold capacitors at the
+    # array edge, the nulling pair above them
+    low.place(op("Xmhpn Xmhpp Xmdpn Xmdpp Xmpdauxp"))
+    high.place(op("Xmhnn Xmhnp Xmdnn Xmdnp Xmpdauxn"))
+    high.place(op("Xmauxn Xmatt Xmatb Xmauxp Xmmdn Xmmon Xmmdp Xmmop Xmpumirn Xmpumirp"))
     hold = ["xop.Xchp0", "xop.Xchn0", "xop.Xchn1", "xop.Xchp1"]
-    x = max(x, array_x - UNIT - 1.8)
-    size, terminals = draw_hold_column(canvas, x, 0.0, caps, hold)
-    lower.extend(terminals)
-    x += size
-    size, terminals = draw_array(canvas, x, 0.0, pairs)
-    lower.extend(terminals)
-    x += size + 2.0
+    size, terminals = draw_hold_column(low.canvas, low.x, 0.0, caps, hold)
+    low.terminals.extend(terminals)
+    low.x += size
+
+    # array, the reference switches across the channel and the top-plate
+    # switches at its edge next to the input quad, so that the summing nodes
+    # stay in the lower row
+    size, terminals = draw_array(low.canvas, low.x, 0.0, pairs)
+    low.terminals.extend(terminals)
+    low.x += size + GAP
+    high.place(reference_mos("xpa") + reference_mos("xpb"))
+    low.place(top_plate_mos())
 
     # input quad, halves of Xm1p (A) and Xm1n (B), A B over B A
+    x = low.x + 1.0
     half = mos["xop.Xm1p"][5] / 2
     quad = mos_extent(mos["xop.Xm1p"][6], 4, QUAD_PITCH)
     span = QUAD_PITCH * math.ceil((quad[2] - quad[1]) / QUAD_PITCH)
     near, far = -1.0, -1.0 - (half / 4 + 2.0)
-    place_mos(canvas, "xop.Xm1p", x, near, True, QUAD_PITCH, 4, half)
-    place_mos(canvas, "xop.Xm1n", x + span, near, True, QUAD_PITCH, 4, half)
-    place_mos(canvas, "xop.Xm1n", x + QUAD_PITCH / 2, far, True, QUAD_PITCH, 4, half)
-    place_mos(canvas, "xop.Xm1p", x + span + QUAD_PITCH / 2, far, True, QUAD_PITCH, 4, half)
-    canvas.rect(NWELL, x, near + 0.8, x + span + QUAD_PITCH / 2 + quad[2] - quad[1], far - half / 4 - 1.26)
-    x += 2 * span + QUAD_PITCH / 2 + GAP + 1.0
+    low.transistor("xop.Xm1p", x, near, QUAD_PITCH, 4, half)
+    low.transistor("xop.Xm1n", x + span, near, QUAD_PITCH, 4, half)
+    low.transistor("xop.Xm1n", x + QUAD_PITCH / 2, far, QUAD_PITCH, 4, half)
+    low.transistor("xop.Xm1p", x + span + QUAD_PITCH / 2, far, QUAD_PITCH, 4, half)
+    low.canvas.rect(NWELL, x, near + 0.8, x + span + QUAD_PITCH / 2 + quad[2] - quad[1], far - half / 4 - 1.26)
+    low.x = x + 2 * span + QUAD_PITCH / 2 + GAP + 1.0
 
-    x = lower_group(op("Xmc1p Xmdp Xmxp Xmxn Xmdn Xmc1n Xm6p Xmc2p Xmc2n Xm6n Xccp Xccn"), x)
-    x = lower_group([f"xcm.{n}" for n, *_ in CMFB_CAP], x)
-    lower_group(switches_b, x)
+    # first stage, CMFB refresh and bias
+    low.place(op("Xmc1p Xmdp Xmxp Xmxn Xmdn Xmc1n"))
+    low.place(cm("Xcrap Xcran Xcrbp Xcrbn"))
+    low.place(op("Xmpb Xmpupbias Xmpc Xmpr Xmpdo1r Xm7r Xmpucmref Xmibt Xmibb Xmpdib Xmn1t Xmn1b "
+                 "Xmcb Xmpdvcas Xmc1r Xmdr Xm6r Xmc2r Xrc"))
+    cell_group(logic_cells("xpa") + logic_cells("xpb"))
+    high.place(op("Xmtail Xmpdo1p Xmpdo1n Xmpucmc"))
+    high.place(cm("Xmpcn Xmpcp") + [f"xcm.{n}" for n, *_ in CMFB_MOS if n[:4] in ("Xmfa", "Xmca", "Xmfb", "Xmcb")])
+    cell_group(["xpre", "xop.Xinv"])
 
     # channel, then the upper row above it
-    height = draw_channel(canvas, lower, upper)
+    height = draw_channel(low.canvas, low.terminals, high.terminals)
     for polygon in upper_cell.polygons:
         top.add(polygon.copy().translate(0, height))
     for reference in upper_cell.references:
@@ -885,7 +928,8 @@ def build(library):
 # ------------------------------------------------------------------------------
 # Every terminal of the upper row drops on its own Metal2 stub, and every
 # terminal of the lower row rises on its own Metal4 stub, to a Metal3 track
-# kept for its net.
+# kept for its net. Capacitor terminals in the upper row first step down from
+# Metal4 to Metal2 where they sit.
 
 
 # Nets that must stay short and apart from their neighbours share levels only
@@ -899,6 +943,17 @@ QUIET = {"INP", "INN", "OUTP", "OUTN", "cmc", "cmref", "VOCM"} | \
         set("B1PA B2PA BFPA B1NA B2NA BFNA b1pb b2pb bfpb b1nb b2nb bfnb".split()) | \
         {f"{pair}.{switch}.boost" for pair in ("xpa", "xpb") for switch, _ in CAP_PAIR_SWITCHES}
 WIDE = ("VSS", "VDD")
+
+# The summing nodes, the nulling hold nodes and the outputs share levels only
+# among themselves, between VSS shields. A few fF from an output into a hold
+# node moves the nulled offset with the output, which reads as gain error. The
+# summing nodes, whose terminals are all in the lower row, and OUTP take the
+# lowest levels, and auxn and OUTN the highest, so that each hold switch has
+# short stubs on its output side.
+
+SUMMING = {"INP", "INN"} | {f"{pair}.{n}" for pair in ("xpa", "xpb") for n in ("TP", "TN")}
+SHIELDED = SUMMING | {"OUTP", "OUTN", "xop.auxp", "xop.auxn"}
+SHIELD_WIDTH, SHIELD_CLEAR = 0.3, 0.6
 
 
 def draw_channel(canvas, lower, upper):
@@ -926,19 +981,43 @@ def draw_channel(canvas, lower, upper):
         group = (net in QUIET, round(upper_share[net] * 4))
         gap = 3.0 if net in QUIET else 1.0
         level = next((lv for lv in shared if lv[-1][1] + gap < spans[net][0] and
-                      (lv[-1][2] in QUIET, round(upper_share[lv[-1][2]] * 4)) == group), None)
+                      ((lv[-1][2] in SHIELDED) == (net in SHIELDED)) and
+                      (net in SHIELDED or (lv[-1][2] in QUIET, round(upper_share[lv[-1][2]] * 4)) == group)), None)
         if level is None:
             shared.append([])
             level = shared[-1]
         level.append((*spans[net], net))
-    middle = [tuple(n for *_, n in lv) for lv in shared]
-    middle.sort(key=lambda level: sum(upper_share[n] for n in level) / len(level))
-    levels = [("VSS",)] + middle + [("VDD",)]
-    tracks, y, space = {}, 1.0, 0.0
-    for level in levels:
+    def order(level):
+        if SUMMING & set(level) or "OUTP" in level:
+            return -1.0
+        if "OUTN" in level or "xop.auxn" in level:
+            return 2.0 if "OUTN" in level else 1.9
+        return sum(upper_share[n] for n in level) / len(level)
+
+    middle = sorted((tuple(n for *_, n in lv) for lv in shared), key=order)
+
+    # a shield between two levels wherever either holds a shielded net
+    levels = [("VSS",)]
+    for k, level in enumerate(middle):
+        if k:
+            guarded = [spans[n] for n in middle[k - 1] + level if n in SHIELDED]
+            if guarded:
+                levels.append(("shield", min(a for a, _ in guarded) - 1.0, max(b for _, b in guarded) + 1.0))
+        levels.append(level)
+    levels.append(("VDD",))
+
+    tracks, shields, y, space = {}, [], 1.0, 0.0
+    for k, level in enumerate(levels):
+        if level[0] == "shield":
+            y += SHIELD_CLEAR + SHIELD_WIDTH / 2
+            shields.append((level[1], level[2], snap(y)))
+            y += SHIELD_WIDTH / 2
+            continue
         width = 1.0 if level[0] in WIDE else 0.3
         clear = 0.4 if level[0] in WIDE else 1.6 if level[0] in QUIET else 0.6
-        y += max(space, clear) + width / 2
+        if levels[k - 1][0] == "shield" or k + 1 < len(levels) and levels[k + 1][0] == "shield":
+            clear = SHIELD_CLEAR
+        y += (SHIELD_CLEAR if levels[k - 1][0] == "shield" else max(space, clear)) + width / 2
         for net in level:
             tracks[net] = (snap(y), width)
         y += width / 2
@@ -954,6 +1033,11 @@ def draw_channel(canvas, lower, upper):
             canvas.cell.add(gdstk.Label(net, (snap(x0 + 0.3), ty), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
 
     for x, y, level, net in upper:
+        if level == 4:
+            canvas.rect(METAL4, x - 0.15, y - 0.3, x + 0.15, y + 0.3)
+            canvas.square(VIA3, x, y, 0.19)
+            canvas.rect(METAL3, x - 0.13, y - 0.3, x + 0.13, y + 0.3)
+            canvas.square(VIA2, x, y, 0.19)
         if net in lone:
             canvas.rect(METAL2, x - 0.11, y - 0.35, x + 0.11, y + 0.35)
             continue
@@ -969,14 +1053,32 @@ def draw_channel(canvas, lower, upper):
             canvas.square(VIA3, x, y, 0.19)
         canvas.rect(METAL4, x - 0.11, min(y - 0.145, ty - 0.6), x + 0.11, ty + 0.145)
         canvas.square(VIA3, x, ty, 0.19)
-    check_stubs([t for t in upper if t[3] not in lone], lower, tracks)
+
+    # shields, each tied to the VSS track by a Metal4 jumper clear of every stub
+    jumpers = []
+    ground = tracks["VSS"][0]
+    for x0, x1, ty in shields:
+        canvas.rect(METAL3, x0, ty - SHIELD_WIDTH / 2, x1, ty + SHIELD_WIDTH / 2)
+        taken = sorted([t[0] for t in lower] + [j[0] for j in jumpers])
+        spots = [snap(x0 + 0.5 + 0.05 * k) for k in range(int((x1 - x0 - 1.0) / 0.05))]
+        free = [x for x in spots if all(abs(x - t) >= 0.65 for t in taken[bisect_left(taken, x - 1):
+                                                                           bisect_left(taken, x + 1)])]
+        assert free, f"no room for a shield jumper in {x0} to {x1}"
+        for x in (free[0], free[-1]):
+            if jumpers and abs(jumpers[-1][0] - x) < 0.65:
+                continue
+            canvas.rect(METAL4, x - 0.11, ground - 0.145, x + 0.11, ty + 0.145)
+            canvas.square(VIA3, x, ground, 0.19)
+            canvas.square(VIA3, x, ty, 0.19)
+            jumpers.append((x, ground, ty))
+    check_stubs([t for t in upper if t[3] not in lone], lower, tracks, jumpers)
     return height
 
 
-def check_stubs(upper, lower, tracks):
+def check_stubs(upper, lower, tracks, jumpers):
     """Stubs on one layer must keep their space wherever they overlap in y."""
     for name, stubs in (("Metal2", [(x, tracks[n][0], y) for x, y, _, n in upper]),
-                        ("Metal4", [(x, y, tracks[n][0]) for x, y, _, n in lower])):
+                        ("Metal4", [(x, y, tracks[n][0]) for x, y, _, n in lower] + jumpers)):
         stubs = sorted((x, min(a, b), max(a, b)) for x, a, b in stubs)
         for i, (x, y0, y1) in enumerate(stubs):
             for x2, z0, z1 in stubs[i + 1:]:

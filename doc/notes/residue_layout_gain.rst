@@ -1,0 +1,86 @@
+Residue gain of the drawn stage
+===============================
+
+The row residue_gain (residue bench, at most 0.2% at every corner) was missed by the first extraction of the drawn residue stage. Two redrawn floorplans bring typical and slow within the row. Fast still misses it, by a margin that the wiring no longer explains. Every figure below is from signoff sim on a copy of the stage's configuration whose layout key points at the GDS of that attempt, with -j 1, in run folders under /work/runs/layout. Figures are extracted unless marked as schematic.
+
+1 Results
+---------
+
+The following table gives the row's figure, the largest step gain error of the four steps, for each drawing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - Fast (%)
+     - Typical (%)
+     - Slow (%)
+     - Run folders
+   * - Schematic, without wire loads
+     - 0.341
+     - 0.240
+     - 0.099
+     - x_schem_fast, x_schem_typical, x_schem_slow
+   * - Attempt 1, 1059.8 x 190.8 um
+     - 0.591
+     - 0.529
+     - 0.528
+     - x_a1_none_fast (fast only; typical and slow as recorded for the committed GDS)
+   * - Attempt 2, 1070.2 x 222.1 um
+     - 0.261
+     - 0.171
+     - 0.178
+     - a2_fast, a2_typical, a2_slow
+   * - Attempt 3, 1075.0 x 222.1 um
+     - 0.242
+     - 0.155
+     - 0.163
+     - a3_fast, a3_typical, a3_slow
+
+The schematic figures recorded earlier (0.140, 0.053 and 0.043%) date from before the stage lost its estimated wire loads. Without them the schematic errs by about +1 mV in the direction of the digit in steps 2 to 4, so it misses fast and typical itself. This error does not appear in any extraction, even with the extracted transistors set back to pre_layout=1 (x_a2_couple_pre_fast), and its cause was not traced.
+
+The bench's breakpoint subcircuit gained breakpoints from 11 to 14 ns during this work. Attempt 2 and the schematic, rerun at fast with it, moved by less than 0.001% (a2_fast_rerun, x_schem_fast_rerun), so the runs before and after the change are compared directly.
+
+2 Attempt 1
+-----------
+
+The op-amp and the output switches sat at the far ends of one long row, with the capacitor array between them, so OUTP and OUTN ran on 750 um tracks of the routing channel. The signed step gain errors at fast were -0.065, -0.331, -0.501 and -0.591%.
+
+Capacitors were removed from the extracted netlist in groups and the edited netlist simulated through the configuration's extracted key (run folders x_a1_*_fast). Removing only the four capacitors between OUTP or OUTN and auxp or auxn moved every step by about +0.38%, as much as removing every capacitor on OUTP and OUTN, so the output load itself did not matter. OUTP coupled 8.4 fF into auxp and OUTN 8.1 fF into auxn, where about 390 fF hold the nulling voltage. About 2% of the output step then reached the nulling pair, which at a tenth of the input pair's transconductance lowered the gain by about 0.4%. The top plates also carried 3.0 to 3.6 fF more wiring to their Cs bottom plates than to their Cf bottom plate, and 1.2 to 1.4 fF to the bottom plates of the other pair, which follow the outputs while this pair amplifies.
+
+3 Attempt 2
+-----------
+
+The P half of the output path (the P output switches of both pairs, the second stage, Xccp, the P CMFB sense switches and the P hold switches) is placed in the lower row and the N half in the upper row, so OUTP takes the lowest level of the channel and OUTN the highest, over the same stretch left of the array. The hold capacitors follow the P hold switches at the array edge, with the nulling pair above them. The top-plate and idle switches moved to the lower row between the array and the input quad, so every summing-node terminal is in the lower row and the summing nodes take the lowest levels. The summing nodes, auxp, auxn, OUTP and OUTN share levels only among themselves, with VSS shield tracks between levels.
+
+In the array the Cs halves of a column take the two rows next to the ring and Cf the two next to the straps, turned over in the mirror column. Cs and Cf of a side then hold one unit in every row and see the same wiring. The columns are 12.2 um apart with a Metal5 VSS line between each two, and are ordered A-P, A-N, B-N, B-P from the edge to the centre, so that each top plate borders its own pair where it can.
+
+The couplings read from the extraction (signoff extract, run folder a2_extract) are compared in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling
+     - Attempt 1 (fF)
+     - Attempt 2 (fF)
+   * - OUTP to auxp, OUTN to auxn
+     - 8.4, 8.1
+     - 0.9, 0.8
+   * - Top plate to Cs less top plate to Cf, by side
+     - +3.0 to +3.6
+     - -0.0 to +0.2
+   * - Top plate to bottom plates of the other pair, by side
+     - 1.2 to 1.4
+     - 0.3 to 0.8
+
+The signed step gain errors at fast are -0.261, -0.150, -0.160 and -0.124%. With every capacitor between two signal nets removed, and those to VSS and VDD kept, they are -0.182, -0.110, -0.101 and -0.089% (x_a2_couple_fast). Removing only the two output-to-hold couplings gives about +0.05% on every step (x_a2_outaux_fast). Removing the couplings of the summing nodes gives at most +0.03% (x_a2_sumcouple_fast), and removing their capacitance to VSS and VDD changes nothing (x_a2_sumground_fast).
+
+4 Attempt 3
+-----------
+
+The hold switches are drawn with their source and drain columns 2.4 um apart instead of 0.8 um, and turned round so that the output column comes first and the output track ends before the hold node's stubs rise. OUTP to auxp falls from 0.92 to 0.62 fF and OUTN to auxn from 0.81 to 0.56 fF. The signed step gain errors at fast are -0.242, -0.134, -0.144 and -0.108%. DRC and LVS pass (signoff run --only drc,lvs, run folder a3_drclvs), and layout/rule_check.py finds no violation of either rule. Attempt 3 is the drawing kept.
+
+5 What remains
+--------------
+
+The couplings left in attempt 3 account for -0.02 to -0.06% at fast, step by step, against the netlist without them. The rest of the 0.242% is the op-amp's finite gain at fast (64.6 dB against 66 dB, the open row opamp_gain) acting on the extracted transistors, and is largest in step 1, whose output swing is widest. Fast therefore needs more op-amp gain at that corner, which is a change to the circuit, not to the drawing.
