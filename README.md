@@ -26,24 +26,30 @@ VINN --+--[switches ]--+-->| residue stage               |    |
 
 ## Results
 
-The table below gives the state of the first transistor build. Every figure is from a schematic simulation with junction areas and estimated wire loads (no layout exists yet), made by `signoff run signoff/ronta.toml` and named by its bench. Where a row is judged at every corner, the worst of typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) is given with its corner.
+The table below gives the state of the transistor build and of the third drawn residue stage. Every figure comes from a simulation with junction areas and is named by its bench. The residue stage's schematic carries no estimated wire loads, because LVS refuses ideal elements. Figures marked extracted come from `signoff run signoff/residue_stage.toml`, on the capacitance extracted from the layout that layout/residue_stage.py draws. Where a row is judged at every corner, the worst of typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) is given with its corner.
 
 | Figure | Value | Limit | Bench | Source |
 |---|---|---|---|---|
-| DC inputs, largest code error of eight, first conversion after release | 1 LSB typical, 3 LSB slow, 1 LSB fast | 4 LSB | adc | schematic |
-| Active power at 500 kS/s, converting cycles, -12 mV | 0.525 mW | 1.8 mW | adc | schematic |
-| Power-down current, clock stopped, fast 85 C | 2.76 uA | 3 uA | sleep | schematic |
-| Release to first valid code | 1.917 us at slow | 2.0 us | wake | schematic |
-| Output common-mode error at R1 after release | 8.2 mV at slow | 20 mV | wake | schematic |
-| Residue gain error, 70 ns window | 0.156% typical, 0.264% slow, 0.204% fast | 0.2% | residue | schematic, missed at slow and fast |
-| Upper / lower threshold, mean and 3 sigma of 30 seeds | -31 to +24 / -22 to +24 mV | +-80 mV | sub_adc | schematic |
-| Differential / common-mode / nulling loop phase margin | 72.6 / 107 / 79.2 deg | 60 / 45 / 45 deg | loop | schematic |
+| Figure | Value | Limit | Bench | Source |
+|---|---|---|---|---|
+| DC inputs at typical, largest code error of eight, first conversion after release | 1 LSB | 4 LSB | adc | extracted residue stage |
+| Active power at 500 kS/s, typical, -12 mV | 0.550 mW | 1.8 mW | adc | extracted residue stage |
+| Power-down current, clock stopped low or high, fast 85 C | 2.889 uA | 3 uA | sleep | extracted residue stage |
+| Release to first valid code | 1.917 us at slow | 2.0 us | wake | extracted residue stage |
+| Output common-mode error at R1 after release | 25.2 mV at slow, missed | 20 mV | wake | extracted residue stage |
+| Residue gain error, 70 ns window, drawn stage | 0.152% typical, 0.163% slow, 0.243% fast, missed at fast | 0.2% | residue | extracted |
+| Residue gain error, schematic without wire loads | 0.099% slow, 0.240% typical, 0.341% fast, missed | 0.2% | residue | schematic |
+| Op-amp gain with the residue load | 64.6 dB at fast, missed | 66 dB | loop | extracted residue stage |
+| Op-amp gain-bandwidth | 73.9 MHz at slow | 70 MHz | loop | extracted residue stage |
+| Differential / common-mode / nulling loop phase margin | 71.0 / 105.9 / 76.9 deg at slow | 60 / 45 / 45 deg | loop | extracted residue stage |
 | Bias settling after release and supply ramp | 67 ns at slow | 500 ns | startup | schematic |
-| Op-amp offset after nulling a 5 mV imbalance | 0.257 mV at slow | 0.25 mV | residue | schematic, missed at slow |
-| Capacitor pair switch Ron, slow -40 C | 19.4 kohm | 1 kohm | switch | schematic, missed |
+| Upper / lower threshold, no mismatch, slow | -4.2 / +8.5 mV | +-80 mV | sub_adc | schematic |
+| Capacitor pair output switch Ron, slow 85 C | 500 ohm | 1 kohm | switch | schematic |
+| Input offset over mismatch, 30 samples, mean and 3 sigma | -1.062 to +0.990 mV, missed | 0.977 mV | offset | schematic |
+| Layout area of the residue stage | 0.239 mm2 (1075.0 x 222.1 um) | | layout | drawn |
 | SNDR, 240 kHz, -1 dBFS, slow | not built | 54 dB | model | model |
 
-The run took 21 minutes on 8 cores and 139 CPU-minutes in all, of which the 24 adc runs took 84 (about 3.5 minutes each) and the three wake runs 21. signoff/pending lists every row that is not met and every part not built yet.
+The figures marked extracted residue stage come from one .ci/run of a clean clone with the layout key of the residue stage added to signoff/ronta.toml, so that every row using that stage simulated its extraction. That run took 268.9 CPU-minutes of simulation for ronta and 9.8 for residue_stage on 8 cores, of which the 24 adc runs took 170.5 and the three wake runs 28.6, so the key is not kept and signoff/ronta.toml simulates the schematic of the residue stage. The input offset comes from make offset-seeds (30 samples). Figures marked schematic come from the same run for benches that do not use the residue stage, or from signoff sim runs of the schematic named in the design notes. signoff/pending lists every row that is not met and every part not built yet. The results of the longer runs outside CI are in the documents Ronta runs outside CI and Ronta block benches at the crossings.
 
 ## Set-up
 
@@ -51,11 +57,11 @@ The main job converts the eight DC inputs of the specification at typical and pr
 
     make convert
 
-The tests (the unit tests of the budget and of the measurement scripts, the whole sign-off run, the list of open items and the simulation time of every bench) run with:
+The tests (the unit tests of the budget, the layout rule scripts and the measurement scripts, both sign-off configurations, the list of open items and the simulation time of every bench) run with:
 
     make test
 
-Both need ngspice 45 with d_cosim and Icarus Verilog 13 (ivlng), Yosys with read_slang, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool, which is installed with the machine and not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending. `.ci/run` is the CI job: it installs the Debian packages it uses, builds everything from source and runs `make test`.
+Both need ngspice 45 with d_cosim and Icarus Verilog 13 (ivlng), Yosys with read_slang, Python 3 with NumPy and gdstk 1.0.3 (from PyPI), KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool, which is installed with the machine and not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending. `.ci/run` is the CI job: it installs the Debian packages it uses, builds everything from source and runs `make test`.
 
 ## Contents
 
@@ -63,6 +69,8 @@ Both need ngspice 45 with d_cosim and Icarus Verilog 13 (ivlng), Yosys with read
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the top level ronta.sp |
 | benches/ | ngspice benches and the DOUT reader |
+| layout/ | gdstk script of the residue stage and the own LU.b and wide-metal rule check |
+| crossings/ | configuration, script and report of the block benches at the crossings of the ranges |
 | rtl/ | control logic in SystemVerilog, its d_cosim wrapper and synthesis |
 | model/ | error budget |
 | sizing/ | gm/ID, switch Ron and comparator delay sweeps, with their tables |
