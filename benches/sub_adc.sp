@@ -44,6 +44,16 @@ con     outn    0  1.5p
 * carries 20 fF of wiring, because 50 ohm on a bare cell input (0.15 ps) stops
 * some mismatch samples with 'timestep too small'.
 vstb    stbsrc  0  pulse(0 {vdd} 40n 1n 1n 10n 83.3333n)
+
+* Breakpoints every 0.25 ns over each strobe rise. A 0.5 ns step that landed
+* in the rise was rejected and never recovered in one mismatch sample, which
+* stopped with timestep too small at node vrefp. The sources touch no node of
+* the sub-ADC.
+vbreak1 break1  0  pulse(0 1 40n 0.25n 0.25n 0.25n 83.3333n)
+vbreak2 break2  0  pulse(0 1 41n 0.25n 0.25n 0.25n 83.3333n)
+rbreak1 break1  0  1k
+rbreak2 break2  0  1k
+
 rstb    stbsrc  stbin  50
 xwstb   stbin   0  cparasitic  c=20f
 xstb    strobe  stbin  vdrv  0  sg13g2_buf_2
