@@ -7,6 +7,8 @@ PYTHON   ?= $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 KIT       = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 INPUTS    = -493,-312,-131,-12,7,187,372,488
 BUILD     = build/rtl
