@@ -1,0 +1,268 @@
+Ronta 10-bit 500 kS/s cyclic ADC
+================================
+
+1 Description
+-------------
+
+Ronta is a 10-bit, 500 kS/s cyclic ADC IP for IHP SG13G2 with sg13_lv devices. It is made for a duty-cycled image-sensor housekeeping chip that reads column references and thermal diodes in short bursts, so its wake-up time and sleep current matter as much as its accuracy. It converts a 1.0 Vpp differential input around 0.6 V from a 6 MHz clock.
+
+One 1.5-bit residue stage with Cs = Cf = 500 fF per side is reused for all nine residue steps. Two capacitor pairs take turns, one amplifying its residue with gain 2 while the other samples it, so every clock phase is one residue step. Two StrongARM comparators with thresholds at +125 mV and -125 mV give each step its digit, and a sign decision on the ninth residue gives the tenth bit. The op-amp is a two-stage Miller design with switched-capacitor CMFB. Its input common mode (VCMI, about 0.25 V) is set apart from the signal's to keep the PMOS input pair saturated at 1.08 V, slow and cold, and an auxiliary nulling pair removes the op-amp offset while the input is tracked. The control logic counts phases, registers the digits and forms the code with redundant-sign correction.
+
+::
+
+              VREFP VREFN                          CLK          PD
+                 |    |                             |            |
+            +----v----v-----+               +-------v------+     |
+            | reference     |--VTHH/VTHL--+ | phase        |     |
+            | ladder        |--VOCM--+    | | generator    |<-- mode bits
+            +---------------+        |    | +--+---+---+---+     |
+                                     |    |    |P1 |P2 |STROBE   |
+    VINP --+--[bootstrap]--+   +-----v----v----v---v---v----+    |
+    VINN --+--[switches ]--+-->| residue stage               |    |
+           |                   |  pair A <-> pair B          |    |
+           |                   |  op-amp, nulling, SC CMFB   |<---+
+           |                   +------+----------------^-----+    |
+           |   VIN         residue    |    digits      |          |
+           +-------> [mux] <----------+    (H, L)      |          |
+                       |                               |          |
+                +------v---------------+         +-----+--------+ |
+                | sub-ADC: 2 StrongARM |--H, L-->| control      |<+
+                +----------------------+         | logic        |--> DOUT[9:0]
+            bias + start-up + VCMI --> all       +--------------+--> DVALID
+
+2 Pins
+------
+
+The IP has the following pins. Every digital input is a CMOS level of VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V, one supply for analog and logic
+   * - VINP, VINN
+     - input
+     - differential input, 0.6 V common mode, -0.5 to +0.5 V differential full scale, up to +-0.7 V without harm
+   * - VREFP, VREFN
+     - input
+     - references, 0.85 V and 0.35 V
+   * - CLK
+     - input
+     - 6 MHz, 50% duty cycle
+   * - PD
+     - input
+     - power-down, active high, asynchronous
+   * - DOUT[9:0]
+     - output
+     - code, offset binary, 512 at zero input
+   * - DVALID
+     - output
+     - rises half a clock cycle after DOUT changes and stays high for one cycle
+
+The ideal code is clip(floor(512 (1 + (VINP - VINN) / Vref)), 0, 1023) with Vref = VREFP - VREFN. Inputs beyond full scale give 0 or 1023 and never wrap.
+
+3 Operating conditions
+----------------------
+
+The following table gives the conditions under which the figures of this datasheet hold. Every figure at a corner uses the corner's process, supply and temperature together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - typical
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - fast
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs
+
+Every bench drives VINP and VINN through 5 kohm per side, the references through 25 ohm each with 1 nF off chip, and CLK and PD through 50 ohm with 1 ns edges. DOUT and DVALID are loaded with 20 fF.
+
+4 Electrical characteristics
+----------------------------
+
+The following table gives the main figures over the three corners. The source column says whether a figure comes from the model, the schematic or the extracted layout. Run A is one .ci/run of a clean clone in which every row that uses the residue stage simulated its extraction (the layout key of the residue stage added to signoff/ronta.toml). Run B is `signoff sim signoff/ronta.toml BENCH --corner CORNER -j 1` on the schematic configuration that is kept, and run C is `signoff run signoff/residue_stage.toml` inside run A. In run A, two of the eight adc runs at fast and one at slow stopped with timestep too small, and in run B all eight at slow ran. Section 9 lists the rows still missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+     - Source, run
+   * - Code error, eight DC inputs, first code after release
+     - 1 LSB
+     - 1 LSB
+     - 2 LSB (6 of 8 inputs ran)
+     - 4 LSB
+     - extracted stage, run A (typical, fast); schematic, run B (slow)
+   * - Residue step gain error, 70 ns
+     - 0.152%
+     - 0.163%
+     - 0.243%
+     - 0.2%
+     - extracted, run C
+   * - Residue step gain error, 70 ns
+     - 0.240%
+     - 0.099%
+     - 0.341%
+     - 0.2%
+     - schematic, signoff sim on the residue stage's configuration with --schematic
+   * - Op-amp gain with the residue load
+     - 70.3 dB
+     - 71.0 dB
+     - 64.6 dB
+     - 66 dB
+     - schematic, run A (loop bench)
+   * - Op-amp gain-bandwidth
+     - 100.2 MHz
+     - 73.9 MHz
+     - 131.6 MHz
+     - 70 MHz
+     - schematic, run A
+   * - Differential loop phase margin
+     - 75.9 deg
+     - 71.0 deg
+     - 73.9 deg
+     - 60 deg
+     - schematic, run A
+   * - Upper / lower threshold error, no mismatch
+     - -1.7 / +2.2 mV
+     - -4.2 / +8.5 mV
+     -
+     - +-80 mV
+     - schematic, run A
+   * - Upper / lower / sign threshold, mean and 3 sigma of 30 samples
+     - -27.2 to +20.5 / -20.9 to +23.8 / -27.5 to +23.4 mV
+     -
+     -
+     - +-80 mV
+     - schematic, signoff sim sub_adc --corner typical --samples 30
+   * - Input offset, mean and 3 sigma of 30 samples
+     - -1.062 to +0.990 mV
+     -
+     -
+     - 0.977 mV
+     - schematic, make offset-seeds
+   * - SNDR, 240 kHz, -1 dBFS
+     -
+     - see section 7
+     -
+     - 54 dB
+     - model
+
+5 Timing
+--------
+
+A conversion takes 12 clock cycles, numbered from the first residue step, and a new conversion starts every 12 cycles (2 us). The following table gives the timing of the outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time
+     - Source, run
+   * - DOUT changes
+     - at the rising CLK edge of cycle 5
+     - logic bench
+   * - DVALID rises
+     - half a cycle after DOUT changes, high for one cycle
+     - logic bench
+   * - DOUT stable before DVALID rises
+     - 83.3 ns (40 ns required)
+     - schematic, run A (adc bench)
+   * - PD release to the first valid code
+     - 1.917 us at slow (2.0 us limit, 1 us stretch)
+     - extracted stage, run A (wake bench)
+
+PD passes a two-flop synchronizer. The sequencer's reset state is the first tracking cycle, so the first DVALID comes at most 11.5 cycles after release. The logic bench releases PD 1 ns before and after every clock edge and in the middle of each phase, and its longest release to DVALID was 1915.7 ns. The wake stretch of 1 us is out of reach of this sequence, because the synchronizer, one cycle of tracking and the five and a half cycles from the first residue to DVALID already take 1.42 us.
+
+The control logic is routed by the kit's stock OpenROAD flow (flow/run.sh) at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. It routes with no violation, with 42.27 ns of setup slack and 0.127 ns of hold slack (flow bench, routed and extracted logic).
+
+6 Power
+-------
+
+The following table gives the supply current and power. Active power is averaged over the converting cycles from the first residue to DVALID.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Source, run
+   * - Active power at 500 kS/s, 1.2 V, 27 C, -12 mV input
+     - 0.550 mW
+     - 1.8 mW
+     - extracted stage, run A
+   * - Power-down current, clock stopped low, fast 85 C
+     - 2.894 uA
+     - 3 uA
+     - schematic, run B (sleep bench)
+   * - Power-down current, clock stopped high, fast 85 C
+     - 2.878 uA
+     - 3 uA
+     - schematic, run B
+   * - Reference current in power-down, fast 85 C
+     - 0.48 nA
+     -
+     - schematic, run B
+
+The following table gives the power-down current at fast by block, with the clock stopped low, from the copy of the top level in the sleep bench that has a supply source for each block (schematic, run B).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current
+   * - control logic
+     - 1.495 uA
+   * - residue stage
+     - 0.556 uA
+   * - phase generator
+     - 0.452 uA
+   * - bias
+     - 0.244 uA
+   * - bootstrap switches, both
+     - 0.090 uA
+   * - sub-ADC
+     - 0.056 uA
+
+7 Noise and linearity
+---------------------
+
+The behavioural model (model/ronta_model.py) takes its parameters from block simulations at the corner being judged, on the current that the bias block gives there: the residue step's gain, reference error, time constant and nulled offset from the residue bench, the loop gain and crossover from the loop bench, the thresholds from the sub-ADC, and the noise from .noise of the op-amp in its amplifying configuration. Capacitor mismatch is drawn from the kit's cmim mismatch model.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the thermal noise is an estimate. It is the noise that .noise gives across the sampling pair's Cs over the whole band, with the kT/C of the input sample (2kT/C on 1 pF a side) added, and it is applied to the model as seeded random samples.
+
+8 Layout
+--------
+
+The residue stage (op-amp, CMFB, both capacitor pairs, their switches and the output switches) is drawn by layout/residue_stage.py and measures 1075.0 x 222.1 um (0.239 mm2). The 32 cmim units sit in a common-centroid array inside a ring of dummies, with Cs and Cf of each side interleaved on one centroid. The op-amp input pair is a common-centroid quad, and the nulling hold capacitors are matched units at the array edge. It passes the kit's DRC and LVS, and the project's own LU.b and wide-metal checks find no violation. The other blocks are not drawn.
+
+.. image:: plots/residue_stage_layout.png
+
+9 Rows still open
+-----------------
+
+signoff/pending lists every row and part not met, with its best figure and reason. The rows missed at this build are residue_gain at fast on the extracted stage (0.243%) and at fast and typical on the schematic, opamp_gain at fast (64.6 dB), the input offset over 30 samples, and the wake stretch. The CI job exceeds its CPU budget, the extracted residue stage is not simulated in the whole-IP rows for that reason, and the header that would take the power-down current to 1.5 uA is not in the design.
