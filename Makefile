@@ -14,7 +14,7 @@ INPUTS    = -493,-312,-131,-12,7,187,372,488
 BUILD     = build/rtl
 
 .PHONY: all rtl layout sizing convert test unit signoff pending cpu-time clean plots \
-        crossings over-range offset-seeds threshold-seeds
+        crossings over-range offset-seeds threshold-seeds datasheet-plots
 
 all: rtl
 
@@ -127,3 +127,8 @@ threshold-seeds:
 
 plots: sizing
 	$(PYTHON) doc/plots/make_plots.py
+
+datasheet-plots: rtl layout
+	$(VENV)/bin/pip install -q matplotlib
+	signoff sim signoff/ronta.toml wake --corner typical -j 1 --out build/plots/wake
+	$(PYTHON) doc/plots/datasheet_plots.py build/plots/wake

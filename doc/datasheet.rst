@@ -197,6 +197,10 @@ A conversion takes 12 clock cycles, numbered from the first residue step, and a 
 
 PD passes a two-flop synchronizer. The sequencer's reset state is the first tracking cycle, so the first DVALID comes at most 11.5 cycles after release. The logic bench releases PD 1 ns before and after every clock edge and in the middle of each phase, and its longest release to DVALID was 1915.7 ns. The wake stretch of 1 us is out of reach of this sequence, because the synchronizer, one cycle of tracking and the five and a half cycles from the first residue to DVALID already take 1.42 us.
 
+The following plot shows the wake bench at typical on the schematic (signoff sim signoff/ronta.toml wake --corner typical -j 1): PD released 1 ns before a clock edge after a settled sleep, and again 1 ns after an edge after a short sleep, with the input stepped between the ends of full scale 10 ns before each release. That run read 1.917 us to the first code and 2.4 mV of common-mode error at the first residue.
+
+.. image:: plots/wake.png
+
 The control logic is routed by the kit's stock OpenROAD flow (flow/run.sh) at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. It routes with no violation, with 42.27 ns of setup slack and 0.127 ns of hold slack (flow bench, routed and extracted logic).
 
 6 Power
