@@ -8,16 +8,29 @@ import sys
 from pathlib import Path
 
 # Each bench ends with "rusage time", whose analysis time is the time that
-# ngspice spent simulating, netlist parsing aside.
+# ngspice spent simulating, netlist parsing aside. A command bench has no
+# run.log, and prints the sum over its own simulations last in command.log.
 CPU = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+
+
+def run_logs(top, pattern):
+    """The log of each run folder under top: run.log, or command.log where a
+    command bench ran."""
+    logs = []
+    for run in sorted(path for path in top.glob(pattern) if path.is_dir()):
+        for name in ("run.log", "command.log"):
+            if (run / name).is_file():
+                logs.append(run / name)
+                break
+    return logs
 
 
 def bench_times(folder):
     """{bench: [(run, seconds or None)]} from the run logs under folder/spec and
     of each planted fault under folder/faults, the latter as "fault NAME"."""
     found = {}
-    logs = [(log, log.parent.parent.name) for log in sorted(Path(folder, "spec").glob("*/*/run.log"))]
-    logs += [(log, f"fault {log.parents[4].name}") for log in sorted(Path(folder, "faults").glob("*/run/spec/*/*/run.log"))]
+    logs = [(log, log.parent.parent.name) for log in run_logs(Path(folder, "spec"), "*/*")]
+    logs += [(log, f"fault {log.parents[4].name}") for log in run_logs(Path(folder, "faults"), "*/run/spec/*/*")]
     for log, bench in logs:
         match = CPU.findall(log.read_text(errors="replace"))
         found.setdefault(bench, []).append((log.parent.name, float(match[-1]) if match else None))

@@ -43,6 +43,15 @@ class Times(unittest.TestCase):
         self.assertEqual(times["residue"], [("slow", 40.0)])
         self.assertEqual(times["fault dac_gate_swap"], [("fast", 7.5)])
 
+    def test_command_bench_total_is_read(self):
+        top = folder_with({("adc", "typical"): "Total analysis time (seconds) = 5\n"})
+        run = top / "spec" / "model" / "slow"
+        run.mkdir(parents=True)
+        (run / "residue.log").write_text("Total analysis time (seconds) = 100\n")
+        (run / "command.log").write_text("Total analysis time (seconds) = 8\nTotal analysis time (seconds) = 128\n")
+        times = cpu_time.bench_times(top)
+        self.assertEqual(times["model"], [("slow", 128.0)])
+
     def test_run_without_time_is_reported(self):
         top = folder_with({("wake", "fast"): "Error: timestep too small\n"})
         self.assertEqual(cpu_time.bench_times(top), {"wake": [("fast", None)]})

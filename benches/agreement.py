@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# agreement.py  One DC input on transistors and in the model
+# ==============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import model as bench  # noqa: E402
+import read_dout  # noqa: E402
+import ronta_model  # noqa: E402
+
+CONTROL_IMAGE = "$ROOT/build/rtl/ronta_control.vvp"
+AGREEMENT_SEED = 7
+# Bisection to 2 mV is enough here, since a threshold moves a code only when
+# the residue lands within the redundancy's margin of it.
+THRESHOLD_HALVINGS = 7
+
+
+def converter_deck(corner, vin_mv):
+    """The adc bench's deck on the netlist, at this input."""
+    title, body = bench.bench_body(ROOT / "benches/adc.sp")
+    image = ROOT / "build/rtl/ronta_control.vvp"
+    if not image.is_file():
+        raise bench.SimulationError(f"no control image {image}; run make rtl")
+    link = Path(corner["dir"]) / "control.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(image)
+    control = bench.circuit_body("ronta_control_cosim.sp").replace(CONTROL_IMAGE, "./control.vvp")
+    circuit = "\n".join([bench.circuit_body("sub_adc.sp"), bench.circuit_body("ronta.sp"), control])
+    body, count = re.subn(r"^\.param\s+vin_mv\s*=.*$", f".param vin_mv  = {vin_mv:g}", body, count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise bench.SimulationError("the adc deck has no vin_mv parameter")
+    return bench.compose(title, circuit + "\n" + body, corner)
+
+
+def transistor_code(corner, vin_mv):
+    figures = bench.simulate("adc", converter_deck(corner, vin_mv), corner, ["supply_power_mw"])
+    waves = read_dout.load(Path(corner["dir"]) / "dout.txt")
+    codes = read_dout.read_codes(waves, corner["vdd"])
+    if not codes:
+        raise bench.SimulationError("adc: DVALID never rose")
+    return codes[0][1], figures["cpu_s"]
+
+
+def model_code(parameters, vin_mv):
+    """The model's code without mismatch or noise, as the transistor run has neither."""
+    quiet = dict(parameters, unit_sigma=0.0, offset_sigma=0.0, comparator_sigma=0.0,
+                 residue_noise=0.0, pair_noise=0.0, input_noise=0.0)
+    codes = ronta_model.convert(np.array([vin_mv / 1e3]), quiet, np.random.default_rng(AGREEMENT_SEED))
+    return int(codes[0])
+
+
+def main():
+    try:
+        corner = bench.corner_from_environment()
+        vin_mv = float(os.environ.get("SIGNOFF_VIN_MV", "nan"))
+        if not math.isfinite(vin_mv):
+            raise bench.SimulationError("no value for SIGNOFF_VIN_MV")
+        parameters, cpu = bench.block_runs(corner, residue=False, halvings=THRESHOLD_HALVINGS)
+        transistors, cpu["adc"] = transistor_code(corner, vin_mv)
+    except (bench.SimulationError, read_dout.WaveformError) as error:
+        print(f"agreement.py: {error}", file=sys.stderr)
+        return 1
+    model = model_code(parameters, vin_mv)
+    print("* model code against the transistor code, first conversion after release (schematic)")
+    print(f"code_difference_lsb = {abs(model - transistors)}")
+    print(f"transistor_code = {transistors}")
+    print(f"model_code = {model}")
+    print(f"ideal_code = {read_dout.ideal_code(vin_mv / 1e3, corner['vrefp'] - corner['vrefn'])}")
+    for name, seconds in cpu.items():
+        print(f"{name}_cpu_s = {seconds:.4g}")
+    print(f"Total analysis time (seconds) = {sum(cpu.values()):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,188 @@
+# ==============================================================================
+# test_model.py  Known answers of the converter model and its bench
+# ==============================================================================
+
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import model as bench  # noqa: E402
+import ronta_model  # noqa: E402
+
+VREF = 0.5
+
+
+def ideal_codes(vin):
+    return np.clip(np.floor(512 * (1 + np.asarray(vin) / VREF)), 0, 1023)
+
+
+def quiet_parameters():
+    parameters = ronta_model.default_parameters(vref=VREF)
+    parameters.update(gain_error=0.0, unit_sigma=0.0, offset_sigma=0.0, comparator_sigma=0.0,
+                      residue_noise=0.0, pair_noise=0.0, input_noise=0.0, tau=1e-12)
+    return parameters
+
+
+# ==============================================================================
+# Dynamic figures
+# ==============================================================================
+
+class Spectrum(unittest.TestCase):
+
+    def test_ideal_quantiser(self):
+        sine, cycles = ronta_model.sine_input(4096, VREF)
+        found = ronta_model.dynamic_figures(ideal_codes(sine), cycles)
+        # 6.02 * 10 + 1.76 dB, less the 1 dB back-off for the tone and not for full scale
+        self.assertAlmostEqual(found["sndr_db"], 60.96, delta=0.15)
+        self.assertAlmostEqual(found["sinad_db"], 61.96, delta=0.15)
+        self.assertAlmostEqual(found["enob"], 10.0, delta=0.03)
+
+    def test_half_amplitude_costs_six_db(self):
+        full, cycles = ronta_model.sine_input(4096, VREF)
+        half, _ = ronta_model.sine_input(4096, VREF, dbfs=-1 - 20 * math.log10(2))
+        loss = (ronta_model.dynamic_figures(ideal_codes(full), cycles)["sndr_db"]
+                - ronta_model.dynamic_figures(ideal_codes(half), cycles)["sndr_db"])
+        self.assertAlmostEqual(loss, 6.02, delta=0.3)
+
+    def test_third_harmonic(self):
+        count, cycles = 4096, ronta_model.coherent_bin(4096)
+        phase = 2 * math.pi * cycles * np.arange(count) / count
+        codes = 512 + 400 * np.sin(phase) + 4 * np.sin(3 * phase)
+        found = ronta_model.dynamic_figures(codes, cycles)
+        self.assertAlmostEqual(found["thd_db"], -40.0, delta=0.01)
+        self.assertAlmostEqual(found["sfdr_db"], 40.0, delta=0.01)
+        self.assertAlmostEqual(found["sndr_db"], 40.0, delta=0.01)
+
+    def test_coherent_bin_is_odd_and_near_240_khz(self):
+        cycles = ronta_model.coherent_bin(4096)
+        self.assertEqual(cycles % 2, 1)
+        self.assertLess(abs(cycles * 500e3 / 4096 - 240e3), 500e3 / 4096)
+
+    def test_model_without_errors_is_the_ideal_quantiser(self):
+        sine, _ = ronta_model.sine_input(4096, VREF)
+        codes = ronta_model.convert(sine, quiet_parameters(), np.random.default_rng(1))
+        np.testing.assert_array_equal(codes, ideal_codes(sine))
+
+    def test_gain_error_lowers_sndr(self):
+        parameters = quiet_parameters()
+        clean = ronta_model.figures(parameters, np.random.default_rng(1), 4096, 64)["sndr_db"]
+        parameters["gain_error"] = 0.02
+        spoiled = ronta_model.figures(parameters, np.random.default_rng(1), 4096, 64)["sndr_db"]
+        self.assertGreater(clean - spoiled, 6)
+
+
+# ==============================================================================
+# Ramp histogram
+# ==============================================================================
+
+class Histogram(unittest.TestCase):
+
+    def test_uniform_ramp(self):
+        codes = np.repeat(np.arange(1024), 64)
+        dnl, inl = ronta_model.histogram_linearity(codes)
+        self.assertAlmostEqual(np.abs(dnl).max(), 0.0, places=12)
+        self.assertAlmostEqual(np.abs(inl).max(), 0.0, places=12)
+
+    def test_missing_code(self):
+        codes = np.repeat(np.arange(1024), 64)
+        codes[codes == 300] = 301
+        dnl, _ = ronta_model.histogram_linearity(codes)
+        self.assertAlmostEqual(dnl[300 - 1], -1.0, delta=0.01)
+        self.assertAlmostEqual(dnl[301 - 1], 1.0, delta=0.01)
+        self.assertEqual(int(np.argmin(dnl)) + 1, 300)
+
+    def test_ideal_ramp_through_the_model(self):
+        ramp = ronta_model.ramp_input(64, VREF)
+        codes = ronta_model.convert(ramp, quiet_parameters(), np.random.default_rng(1))
+        dnl, inl = ronta_model.histogram_linearity(codes)
+        self.assertLess(np.abs(dnl).max(), 0.05)
+        self.assertLess(np.abs(inl).max(), 0.05)
+
+
+# ==============================================================================
+# Digits and correction
+# ==============================================================================
+
+class Correction(unittest.TestCase):
+
+    def test_digit_values(self):
+        self.assertEqual(list(ronta_model.digit([1, 0, 0, 1], [1, 1, 0, 0])), [1, 0, -1, 0])
+
+    def test_hand_computed_streams(self):
+        streams = {
+            (0, 0, 0, 0, 0, 0, 0, 0, 0, 1): 512,
+            (0, 0, 0, 0, 0, 0, 0, 0, 0, -1): 511,
+            (1, 0, 0, 0, 0, 0, 0, 0, 0, -1): 767,
+            (1, -1, 0, 0, 0, 0, 0, 0, 0, 1): 640,
+            (0, 1, 1, -1, 0, 0, 0, 0, 1, -1): 672,
+            (1, 1, 1, 1, 1, 1, 1, 1, 1, 1): 1023,
+            (-1, -1, -1, -1, -1, -1, -1, -1, -1, -1): 0,
+        }
+        for digits, code in streams.items():
+            self.assertEqual(int(ronta_model.correct([digits])[0]), code, digits)
+
+    def test_saturation(self):
+        self.assertEqual(list(ronta_model.output_code([-1100, -1025, 1023, 1100])), [0, 0, 1023, 1023])
+
+    def test_full_scale_inputs(self):
+        codes = ronta_model.convert(np.array([-0.6, -0.5, 0.4999, 0.6]), quiet_parameters(), np.random.default_rng(1))
+        self.assertEqual(list(codes), [0, 0, 1023, 1023])
+
+
+# ==============================================================================
+# Bench parsing
+# ==============================================================================
+
+class BenchOutput(unittest.TestCase):
+
+    def test_figures_read(self):
+        text = "gain_error_pct = 1.5e-01\nloop_crossover_hz   =  2.755089e+07\nloop_crossover_hz = 2.7550890000e+07\n"
+        figures = bench.read_figures(text, ["gain_error_pct", "loop_crossover_hz"])
+        self.assertEqual(figures, {"gain_error_pct": 0.15, "loop_crossover_hz": 2.755089e7})
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(bench.SimulationError):
+            bench.read_figures("loop_gain_db = 61.2\n", ["loop_gain_db", "loop_crossover_hz"])
+
+    def test_garbled_figure_fails(self):
+        with self.assertRaises(bench.SimulationError):
+            bench.read_figures("loop_gain_db = 6.1e+0l\nloop_crossover_hz = nan\n", ["loop_gain_db"])
+        with self.assertRaises(bench.SimulationError):
+            bench.read_figures("loop_crossover_hz = nan\n", ["loop_crossover_hz"])
+
+    def test_failed_simulation_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            corner = {"dir": folder}
+            deck = "stopped deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = nosuchvector\nprint x\n.endc\n.end\n"
+            with self.assertRaises(bench.SimulationError):
+                bench.simulate("broken", deck, corner, ["x"])
+
+    def test_residue_parameters(self):
+        # An ideal stage with gain 2 (1 - 0.1%), reference error 0.2% and 0.3 mV of output offset
+        gain, reference, offset = 2 * (1 - 1e-3), 1e-3 * (1 + 0.002 - 1e-3), 0.3e-3
+        figures = {"s0_a": 0.24, "s0_b": -0.24}
+        before = {"a": 0.24, "b": -0.24}
+        for step in range(1, 5):
+            for side, sign in (("a", 1), ("b", -1)):
+                digit = 0 if step == 1 else sign
+                vr = 0.4995
+                after = gain * before[side] - digit * vr * reference / 1e-3 + offset
+                figures[f"r{step}_{side}"] = after
+                if step > 1:
+                    figures[f"vr{step}_{side}"] = vr
+                before[side] = after
+        found = bench.residue_parameters(figures, tau=1e-9, settle_time=62e-9)
+        self.assertAlmostEqual(found["gain_error"], 2 / gain - 1, places=9)
+        self.assertAlmostEqual(found["dac_error"], reference / 1e-3 * (2 / gain) - 1, places=9)
+        self.assertAlmostEqual(found["opamp_offset"], offset / 2, places=9)
+
+
+if __name__ == "__main__":
+    unittest.main()
