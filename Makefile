@@ -131,4 +131,5 @@ plots: sizing
 datasheet-plots: rtl layout
 	$(VENV)/bin/pip install -q matplotlib
 	signoff sim signoff/ronta.toml wake --corner typical -j 1 --out build/plots/wake
-	$(PYTHON) doc/plots/datasheet_plots.py build/plots/wake
+	signoff sim signoff/ronta.toml model --corner slow -j 1 --out build/plots/model
+	$(PYTHON) doc/plots/datasheet_plots.py build/plots/wake build/plots/model

@@ -165,11 +165,17 @@ The following table gives the main figures over the three corners. The source co
      - 0.977 mV
      - schematic, make offset-seeds
    * - SNDR, 240 kHz, -1 dBFS
+     - 59.09 dB
+     - 59.54 dB
+     - 58.52 dB
+     - 54 dB (57 dB stretch)
+     - model, model bench at each corner (section 7)
+   * - Model code against transistor code, DC inputs at typical
+     - 0 LSB at -12, +7 and +187 mV, 1 LSB at -493 mV
      -
-     - see section 7
      -
-     - 54 dB
-     - model
+     - 2 LSB
+     - model and schematic, agreement bench
 
 5 Timing
 --------
@@ -259,6 +265,56 @@ The behavioural model (model/ronta_model.py) takes its parameters from block sim
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the thermal noise is an estimate. It is the noise that .noise gives across the sampling pair's Cs over the whole band, with the kT/C of the input sample (2kT/C on 1 pF a side) added, and it is applied to the model as seeded random samples.
 
+The following table gives the model bench at each corner (signoff sim signoff/ronta.toml model --corner CORNER -j 1, block runs on the schematic). SNDR is referred to the tone, and SINAD and ENOB to a full-scale sine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - SNDR
+     - 59.09 dB
+     - 59.54 dB
+     - 58.52 dB
+   * - SINAD, full scale
+     - 60.08 dB
+     - 60.54 dB
+     - 59.50 dB
+   * - THD
+     - -75.6 dB
+     - -74.0 dB
+     - -86.7 dB
+   * - SFDR
+     - 75.8 dB
+     - 74.4 dB
+     - 82.3 dB
+   * - ENOB
+     - 9.69
+     - 9.76
+     - 9.59
+   * - DNL, largest
+     - 0.35 LSB
+     - 0.33 LSB
+     - 0.26 LSB
+   * - INL, largest
+     - 0.41 LSB
+     - 0.38 LSB
+     - 0.28 LSB
+   * - Thermal noise at the input, estimate
+     - 33.2 nV2
+     - 23.8 nV2
+     - 56.3 nV2
+
+The noise estimate exceeds the 30 nV2 that the noise budget allows at typical and fast, and noise sets the SNDR at every corner. At slow the block runs gave a loop gain of 61.3 dB, a settling time constant of 5.78 ns over the 62 ns left of the window, a reference error of -0.047%, a nulled offset of 0.018 mV and thresholds of -4.9, +8.8 and +1.0 mV. The slow and the typical and fast rows of this table come from runs made while the model was built, and the slow run was repeated with the same result (59.54 dB).
+
+The following plots show the model at slow, on the parameters of that run (make datasheet-plots).
+
+.. image:: plots/spectrum.png
+
+.. image:: plots/linearity.png
+
 8 Layout
 --------
 
@@ -269,4 +325,4 @@ The residue stage (op-amp, CMFB, both capacitor pairs, their switches and the ou
 9 Rows still open
 -----------------
 
-signoff/pending lists every row and part not met, with its best figure and reason. The rows missed at this build are residue_gain at fast on the extracted stage (0.243%) and at fast and typical on the schematic, opamp_gain at fast (64.6 dB), the input offset over 30 samples, and the wake stretch. The CI job exceeds its CPU budget, the extracted residue stage is not simulated in the whole-IP rows for that reason, and the header that would take the power-down current to 1.5 uA is not in the design.
+signoff/pending lists every row and part not met, with its best figure and reason. The rows missed at this build are residue_gain at fast on the extracted stage (0.243%) and at fast and typical on the schematic, opamp_gain at fast (64.6 dB), the input offset over 30 samples, and the wake stretch. The agreement bench was run at four of its eight inputs outside CI. The CI job exceeds its CPU budget, the extracted residue stage is not simulated in the whole-IP rows for that reason, and the header that would take the power-down current to 1.5 uA is not in the design.
