@@ -20,3 +20,23 @@ The first complete build ran the whole sign-off in about 500 CPU-minutes, of whi
 xtrtol and the shorter run are kept. Loosening reltol saves only 9%. The earlier stops came at 1e-3 (note 'Whole-IP runs were slow at the project's tolerance'), so it is not taken.
 
 Among the block benches, the residue bench's second conversion now starts one cycle earlier (2.02 to 1.69 us), and the threshold search costs about the same as the old ramp. Mismatch of the offset, which needs a whole nulling and one residue step per sample, runs 8 samples in CI and 30 with make offset-seeds. signoff/cpu_time.py prints every bench's CPU time and the total at the end of each CI run.
+
+Later builds made each whole-IP run dearer. The following table gives the CPU time of one adc run at slow and of the whole ronta sign-off, each measured on the 8-core machine with the other runs of the sign-off sharing it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Build and run
+     - One adc run at slow
+     - ronta sign-off, simulation only
+   * - first complete build, CI run of that build
+     - about 190 s
+     - 127 CPU-minutes
+   * - bootstrapped output switches, no wire loads in the residue stage, schematic (signoff sim adc --corner slow, eight inputs, -j 2)
+     - 232 to 260 s
+     - not run alone
+   * - the same with the extracted residue stage in every row that uses it (.ci/run of a clean clone with the stage's layout key)
+     - 425 to 506 s
+     - 268.9 CPU-minutes
+
+The extraction nearly doubles a whole-IP run, so the layout key is not kept in the whole-IP configuration. No further lever was measured, and the CI job stays above its budget, as the pending list says.
