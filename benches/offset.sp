@@ -14,9 +14,10 @@ Ronta residue stage offset after nulling, pair B's digit at +1 and -1
 .param imbalance_mv = 0
 
 * Looser tolerances than the project's default, and KLU, keep this run within
-* its CPU budget; 10 uV and 0.05% stay far below the 0.1 mV that its rows
-* resolve. The 1 Tohm shunt gives the idle pair's floating plates a DC path,
-* and 100 iterations a timepoint let the regenerating flops converge.
+* its CPU budget. At reltol 5e-4 a mismatch sample's input offset can read
+* 0.1 mV away from its value at 1e-4, which costs a quarter more CPU time.
+* The 1 Tohm shunt gives the idle pair's floating plates a DC path, and 100
+* iterations a timepoint let the regenerating flops converge.
 .option reltol=5e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12 itl4=100 klu
 
 * ------------------------------------------------------------------------------
@@ -39,6 +40,22 @@ xbias   pd  ib  vcmi  vdd 0  bias
 * which comes 5 ns ahead of a phase edge or 6 ns after one
 xbreak  edge_breakpoints first={start} half={half}
 xbreakd edge_breakpoints first={start-5n} half={half}
+
+* Every other ramp of the bench's sources gets breakpoints every 0.25 ns as
+* well: the release of PD, the fall of TRK, the later digit change and the
+* falls of the phases and their early copies. A step that had grown to 0.2 ns
+* and more across one of these ramps was rejected, and every shorter step
+* failed down to 6e-22 s.
+vbrpd    brpd     0  pwl(0 0 10n 0 10.25n 1 10.5n 0 10.75n 1 11n 0)
+vbrtrk   brtrk    0  pulse(0 1 {start+1n}  0.25n 0.25n 0.25n {half})
+vbrdigit brdigit  0  pulse(0 1 {start+6n}  0.25n 0.25n 0.25n {half})
+vbrearly brearly  0  pulse(0 1 {start+70n} 0.25n 0.25n 0.25n {half})
+vbrfall  brfall   0  pulse(0 1 {start+72n} 0.25n 0.25n 0.25n {half})
+rbrpd    brpd     0  1k
+rbrtrk   brtrk    0  1k
+rbrdigit brdigit  0  1k
+rbrearly brearly  0  1k
+rbrfall  brfall   0  1k
 
 * ------------------------------------------------------------------------------
 * Input at zero, through 5 kohm per side and the bootstrap switches
@@ -140,6 +157,12 @@ let imbalance = @vimb[dc]/1000
 if imbalance ne 0
   alter @n.xdut.xop.xm1p.nsg13_lv_pmos[delvto] = $&imbalance
 end
+
+* The operating point comes from a 1 us transient that starts with every node
+* at 0 V, as at power-on. In power-down the plates and the op-amp inputs have
+* no DC path but leakage, and the output switches' boost nodes none until their
+* gates have settled, so gmin and source stepping failed in some samples.
+optran 0 0 0 1n 1u 0
 tran 0.5n 1.26u
 let half = v(vdd)[0]/2
 

@@ -159,7 +159,7 @@ The following table gives the main figures over the three corners. The source co
      - +-80 mV
      - schematic, signoff sim sub_adc --corner typical --samples 30
    * - Input offset, mean and 3 sigma of 30 samples
-     - -1.062 to +0.990 mV
+     - -1.066 to +0.994 mV
      -
      -
      - 0.977 mV

@@ -26,7 +26,7 @@ Inputs beyond full scale must clip without wrapping. ``make over-range`` convert
 2 Input offset over 30 seeds
 ----------------------------
 
-``make offset-seeds`` runs the offset bench at typical with every device's mismatch drawn, 30 samples, on the schematic. Samples 4, 19 and 21 stopped with 'timestep too small' at a phase edge, so signoff gave the row no figure. The 27 samples that ran printed input offsets from -0.497 to +0.481 mV. Their mean is -0.048 mV and their sigma 0.267 mV, computed from the printed values, so mean and 3 sigma span -0.85 to +0.75 mV against 1 LSB (0.977 mV). CI runs the first 8 samples, of which sample 4 stops, so the row input_offset stands in signoff/pending.
+``make offset-seeds`` runs the offset bench at typical with every device's mismatch drawn, 30 samples, on the schematic. All 30 samples ran to the end. Their input offsets lie between -0.755 and +0.549 mV, with a mean of -0.036 mV and a sigma of 0.343 mV, so mean and 3 sigma span -1.066 to +0.994 mV as signoff judged them, against 1 LSB (0.977 mV). The row input_offset therefore misses at 30 samples. The first 8 samples, which CI runs, span -0.579 to +0.732 mV. At the bench's reltol of 5e-4 each sample's offset is good to about 0.1 mV (note 'Offset bench stopped over mismatch').
 
 3 Second seed set of the thresholds
 -----------------------------------

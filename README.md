@@ -45,7 +45,7 @@ The table below gives the state of the transistor build and of the third drawn r
 | Bias settling after release and supply ramp | 67 ns at slow | 500 ns | startup | schematic |
 | Upper / lower threshold, no mismatch, slow | -4.2 / +8.5 mV | +-80 mV | sub_adc | schematic |
 | Capacitor pair output switch Ron, slow 85 C | 500 ohm | 1 kohm | switch | schematic |
-| Input offset over mismatch, 30 samples, mean and 3 sigma | -1.062 to +0.990 mV, missed | 0.977 mV | offset | schematic |
+| Input offset over mismatch, 30 samples, mean and 3 sigma | -1.066 to +0.994 mV, missed | 0.977 mV | offset | schematic |
 | Layout area of the residue stage | 0.239 mm2 (1075.0 x 222.1 um) | | layout | drawn |
 | SNDR, 240 kHz, -1 dBFS, slow | not built | 54 dB | model | model |
 
