@@ -49,7 +49,7 @@ The table below gives the state of the transistor build and of the third drawn r
 | Layout area of the residue stage | 0.239 mm2 (1075.0 x 222.1 um) | | layout | drawn |
 | SNDR, 240 kHz, -1 dBFS, slow | not built | 54 dB | model | model |
 
-The figures marked extracted residue stage come from one .ci/run of a clean clone with the layout key of the residue stage added to signoff/ronta.toml, so that every row using that stage simulated its extraction. That run took 268.9 CPU-minutes of simulation for ronta and 9.8 for residue_stage on 8 cores, of which the 24 adc runs took 170.5 and the three wake runs 28.6, so the key is not kept and signoff/ronta.toml simulates the schematic of the residue stage. The input offset comes from make offset-seeds (30 samples). Figures marked schematic come from the same run for benches that do not use the residue stage, or from signoff sim runs of the schematic named in the design notes. signoff/pending lists every row that is not met and every part not built yet. The results of the longer runs outside CI are in the documents Ronta runs outside CI and Ronta block benches at the crossings.
+The figures marked extracted residue stage come from one .ci/run of a clean clone with the layout key of the residue stage added to signoff/ronta.toml, so that every row using that stage simulated its extraction. That run took 268.9 CPU-minutes of simulation for ronta and 9.8 for residue_stage on 8 cores, of which the 24 adc runs took 170.5 and the three wake runs 28.6, so the key is not kept and signoff/ronta.toml simulates the schematic of the residue stage. The last .ci/run of a clean clone, on the schematic configuration that is kept, took 225 CPU-minutes of user time and 42 minutes on 8 cores, against the plan's 180 CPU-minutes, and signoff/cpu_time.py printed 260 CPU-minutes of simulation, of which the 24 adc runs took 116, the 8 agreement runs 43 and the three wake runs 33. The input offset comes from make offset-seeds (30 samples). Figures marked schematic come from the same run for benches that do not use the residue stage, or from signoff sim runs of the schematic named in the design notes. signoff/pending lists every row that is not met and every part not built yet. The results of the longer runs outside CI are in the documents Ronta runs outside CI and Ronta block benches at the crossings.
 
 ## Set-up
 
