@@ -47,7 +47,11 @@ The table below gives the state of the transistor build and of the third drawn r
 | Capacitor pair output switch Ron, slow 85 C | 500 ohm | 1 kohm | switch | schematic |
 | Input offset over mismatch, 30 samples, mean and 3 sigma | -1.066 to +0.994 mV, missed | 0.977 mV | offset | schematic |
 | Layout area of the residue stage | 0.239 mm2 (1075.0 x 222.1 um) | | layout | drawn |
-| SNDR, 240 kHz, -1 dBFS, slow | not built | 54 dB | model | model |
+| SNDR, 240 kHz, -1 dBFS, slow (stretch 57 dB) | 59.54 dB | 54 dB | model | model, on the schematic's block runs, last CI run |
+| Model code against transistor code, eight DC inputs at typical | 1 LSB | 2 LSB | agreement | model and schematic, last CI run |
+| Control logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | logic | RTL, last CI run |
+| Routed control logic: violations, setup and hold slack at slow and fast | 0, 42.27 ns, 0.127 ns | 0, 0, 0 | flow | routed layout, last CI run |
+| DC inputs at fast, largest code error | 1 LSB, 2 of 8 runs stop | 4 LSB | adc | schematic, last CI run |
 
 The figures marked extracted residue stage come from one .ci/run of a clean clone with the layout key of the residue stage added to signoff/ronta.toml, so that every row using that stage simulated its extraction. That run took 268.9 CPU-minutes of simulation for ronta and 9.8 for residue_stage on 8 cores, of which the 24 adc runs took 170.5 and the three wake runs 28.6, so the key is not kept and signoff/ronta.toml simulates the schematic of the residue stage. The last .ci/run of a clean clone, on the schematic configuration that is kept, took 225 CPU-minutes of user time and 42 minutes on 8 cores, against the plan's 180 CPU-minutes, and signoff/cpu_time.py printed 260 CPU-minutes of simulation, of which the 24 adc runs took 116, the 8 agreement runs 43 and the three wake runs 33. The input offset comes from make offset-seeds (30 samples). Figures marked schematic come from the same run for benches that do not use the residue stage, or from signoff sim runs of the schematic named in the design notes. signoff/pending lists every row that is not met and every part not built yet. The results of the longer runs outside CI are in the documents Ronta runs outside CI and Ronta block benches at the crossings.
 
