@@ -120,7 +120,7 @@ csv     split_valid  0  20f
 * pin.
 .control
 save i(vdd) i(vrp) i(vbias) i(vphase) i(vbootp) i(vbootn) i(vresidue) i(vsub)
-+ i(vphase) i(vcontrol)
++ i(vcontrol)
 tran 5n 2.2u
 
 let from_low = edge - 0.5u
