@@ -5,8 +5,6 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,42 +13,20 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+import adc  # noqa: E402
 import model as bench  # noqa: E402
 import read_dout  # noqa: E402
 import ronta_model  # noqa: E402
 
-CONTROL_IMAGE = "$ROOT/build/rtl/ronta_control.vvp"
 AGREEMENT_SEED = 7
 # Bisection to 2 mV is enough here, since a threshold moves a code only when
 # the residue lands within the redundancy's margin of it.
 THRESHOLD_HALVINGS = 7
 
 
-def converter_deck(corner, vin_mv):
-    """The adc bench's deck on the netlist, at this input."""
-    title, body = bench.bench_body(ROOT / "benches/adc.sp")
-    image = ROOT / "build/rtl/ronta_control.vvp"
-    if not image.is_file():
-        raise bench.SimulationError(f"no control image {image}; run make rtl")
-    link = Path(corner["dir"]) / "control.vvp"
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(image)
-    control = bench.circuit_body("ronta_control_cosim.sp").replace(CONTROL_IMAGE, "./control.vvp")
-    circuit = "\n".join([bench.circuit_body("sub_adc.sp"), bench.circuit_body("ronta.sp"), control])
-    body, count = re.subn(r"^\.param\s+vin_mv\s*=.*$", f".param vin_mv  = {vin_mv:g}", body, count=1, flags=re.MULTILINE)
-    if count != 1:
-        raise bench.SimulationError("the adc deck has no vin_mv parameter")
-    return bench.compose(title, circuit + "\n" + body, corner)
-
-
 def transistor_code(corner, vin_mv):
-    figures = bench.simulate("adc", converter_deck(corner, vin_mv), corner, ["supply_power_mw"])
-    waves = read_dout.load(Path(corner["dir"]) / "dout.txt")
-    codes = read_dout.read_codes(waves, corner["vdd"])
-    if not codes:
-        raise bench.SimulationError("adc: DVALID never rose")
-    return codes[0][1], figures["cpu_s"]
+    figures, cpu = adc.conversion(corner, vin_mv)
+    return figures["code"], cpu
 
 
 def model_code(parameters, vin_mv):

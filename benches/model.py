@@ -3,6 +3,9 @@
 # model.py  Block runs at one corner, then the converter model
 # ==============================================================================
 
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -22,6 +25,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FAILED_RUN = re.compile(r"timestep too small|simulation\(s\) aborted|doAnalyses:|error on line|fatal error|"
                         r"no such vector|cannot recover|^\s*error\b", re.IGNORECASE | re.MULTILINE)
 CPU = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+INCLUDED = re.compile(r'^\s*\.(?:include|lib)\s+"?([^\s"]+)', re.IGNORECASE | re.MULTILINE)
+LOCAL_FILE = re.compile(r'"(\./[^"]+)"')
 MODEL_SEED = 2024
 SINE_CODES = 4096
 RAMP_CODES_PER_BIN = 64
@@ -120,8 +125,38 @@ def read_figures(text, names):
     return {name: values[name] for name in names}
 
 
-def simulate(name, text, corner, names):
-    """Run one deck in the corner's folder on one thread and read its figures."""
+def deck_digest(text, folder):
+    """Digest of a deck in which every included or local file stands for its content, not its path.
+
+    Comment lines of an included netlist are left out, as no simulation reads them.
+    """
+    folder = Path(folder)
+
+    def digest_of(match, statements_only):
+        path = Path(match.group(1))
+        file = path if path.is_absolute() else folder / path
+        if not file.is_file():
+            raise SimulationError(f"the deck names {match.group(1)}, which is not a file")
+        content = file.read_bytes()
+        if statements_only:
+            content = b"\n".join(line for line in content.splitlines() if not line.lstrip().startswith(b"*"))
+        return match.group(0).replace(match.group(1), hashlib.sha256(content).hexdigest())
+
+    text = INCLUDED.sub(lambda match: digest_of(match, True), text)
+    text = LOCAL_FILE.sub(lambda match: digest_of(match, False), text)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def shared_folder(corner):
+    """The sign-off's folder for shared runs, or None outside a sign-off's spec/BENCH/RUN layout."""
+    run = Path(corner["dir"]).resolve()
+    if run.parents[1].name != "spec":
+        return None
+    return run.parents[2] / "shared_runs"
+
+
+def run_deck(name, text, corner):
+    """Simulate one deck in the corner's folder on one thread; the log's text and an error or None."""
     folder = Path(corner["dir"])
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -129,17 +164,51 @@ def simulate(name, text, corner, names):
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    failure = FAILED_RUN.search(text)
+    log_text = log.read_text(errors="replace")
+    failure = FAILED_RUN.search(log_text)
     if result.returncode != 0 or failure:
         reason = failure.group(0) if failure else f"exit status {result.returncode}"
-        raise SimulationError(f"{name}: {reason} (see {log})")
+        return log_text, f"{name}: {reason} (see {log})"
+    return log_text, None
+
+
+def simulate(name, text, corner, names):
+    """Run one deck and read its figures, with its CPU time and the folder that holds its files.
+
+    A deck that another bench of the same sign-off has already simulated, with
+    the same text and the same included files, is not simulated again. Its
+    figures, log and files are read from the folder where it ran, and its CPU
+    time here is zero.
+    """
+    shared = shared_folder(corner)
+    if shared is None:
+        log_text, error = run_deck(name, text, corner)
+        ran_in, cpu_here = Path(corner["dir"]), True
+    else:
+        shared.mkdir(exist_ok=True)
+        key = deck_digest(text, corner["dir"])
+        with open(shared / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            record = shared / f"{key}.json"
+            if record.is_file():
+                earlier = json.loads(record.read_text())
+                ran_in, error, cpu_here = Path(earlier["folder"]), earlier["error"], False
+                log_text = (ran_in / f"{earlier['name']}.log").read_text(errors="replace")
+                (Path(corner["dir"]) / f"{name}.log").write_text(
+                    f"* not simulated here: the same deck ran in {ran_in} as {earlier['name']}\n")
+            else:
+                log_text, error = run_deck(name, text, corner)
+                ran_in, cpu_here = Path(corner["dir"]), True
+                record.write_text(json.dumps({"folder": str(ran_in), "name": name, "error": error}))
+    if error:
+        raise SimulationError(error)
     try:
-        figures = read_figures(text, names)
+        figures = read_figures(log_text, names)
     except SimulationError as error:
-        raise SimulationError(f"{name}: {error} (see {log})") from None
-    seconds = CPU.findall(text)
-    figures["cpu_s"] = float(seconds[-1]) if seconds else math.nan
+        raise SimulationError(f"{name}: {error} (see {ran_in / (name + '.log')})") from None
+    seconds = CPU.findall(log_text)
+    figures["cpu_s"] = (float(seconds[-1]) if seconds else math.nan) if cpu_here else 0.0
+    figures["folder"] = ran_in
     return figures
 
 

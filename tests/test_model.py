@@ -164,6 +164,45 @@ class BenchOutput(unittest.TestCase):
             with self.assertRaises(bench.SimulationError):
                 bench.simulate("broken", deck, corner, ["x"])
 
+    def test_deck_digest_follows_content_not_path(self):
+        with tempfile.TemporaryDirectory() as top:
+            first, second = Path(top, "one"), Path(top, "two")
+            for folder, comment in ((first, "* cells of bench adc"), (second, "* cells of bench agreement")):
+                folder.mkdir()
+                (folder / "cells.spice").write_text(f"{comment}\nr1 a 0 1k\n")
+            deck = "title\n.include {}/cells.spice\n.end\n"
+            same = [bench.deck_digest(deck.format(folder), folder) for folder in (first, second)]
+            self.assertEqual(same[0], same[1])
+            (second / "cells.spice").write_text("* cells of bench agreement\nr1 a 0 2k\n")
+            self.assertNotEqual(same[0], bench.deck_digest(deck.format(second), second))
+            with self.assertRaises(bench.SimulationError):
+                bench.deck_digest("title\n.include ./missing.spice\n.end\n", first)
+
+    def test_identical_decks_run_once(self):
+        deck = "shared deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = v(a)*2\nprint x\nrusage time\n.endc\n.end\n"
+        with tempfile.TemporaryDirectory() as top:
+            runs = [Path(top, "spec", bench_name, "typical") for bench_name in ("adc", "agreement")]
+            for run in runs:
+                run.mkdir(parents=True)
+            first = bench.simulate("double", deck, {"dir": str(runs[0])}, ["x"])
+            second = bench.simulate("double", deck, {"dir": str(runs[1])}, ["x"])
+            self.assertEqual((first["x"], second["x"]), (2.0, 2.0))
+            self.assertEqual(second["folder"].resolve(), runs[0].resolve())
+            self.assertEqual(second["cpu_s"], 0.0)
+            self.assertFalse((runs[1] / "double.sp").exists())
+            other = bench.simulate("double", deck.replace("v1 a 0 1", "v1 a 0 3"), {"dir": str(runs[1])}, ["x"])
+            self.assertEqual((other["x"], other["folder"].resolve()), (6.0, runs[1].resolve()))
+
+    def test_failure_is_shared(self):
+        deck = "stopped deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = nosuchvector\nprint x\n.endc\n.end\n"
+        with tempfile.TemporaryDirectory() as top:
+            runs = [Path(top, "spec", bench_name, "typical") for bench_name in ("adc", "agreement")]
+            for run in runs:
+                run.mkdir(parents=True)
+                with self.assertRaises(bench.SimulationError):
+                    bench.simulate("broken", deck, {"dir": str(run)}, ["x"])
+            self.assertFalse((runs[1] / "broken.sp").exists())
+
     def test_residue_parameters(self):
         # An ideal stage with gain 2 (1 - 0.1%), reference error 0.2% and 0.3 mV of output offset
         gain, reference, offset = 2 * (1 - 1e-3), 1e-3 * (1 + 0.002 - 1e-3), 0.3e-3
