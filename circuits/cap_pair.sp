@@ -81,11 +81,16 @@ xdownb down  ndown       VDD VSS sg13g2_inv_1
 * Phase gating
 * ------------------------------------------------------------------------------
 * The DAC waits for the latch, so the amplify enable is delayed by a delay cell.
+* The sampling enable is delayed too, so that the output switches of this pair
+* open only after the other pair's summing switches have opened. Their turn-off
+* kick otherwise reached the summing nodes and left about 1 mV in the direction
+* of the digit on every later step.
 xtrkb  trkb  TRK         VDD VSS sg13g2_inv_2
 xtrkd  trkd  trkb        VDD VSS sg13g2_inv_2
 xpad   pad   PA          VDD VSS sg13g2_dlygate4sd1_1
 xamp   amp   pad  trkb   VDD VSS sg13g2_and2_2
-xsampb sampb PS   trkb   VDD VSS sg13g2_nand2_2
+xpsd   psd   PS          VDD VSS sg13g2_dlygate4sd3_1
+xsampb sampb psd  trkb   VDD VSS sg13g2_nand2_2
 xsamp  samp  sampb       VDD VSS sg13g2_inv_2
 xtg    TG    PSE         VDD VSS sg13g2_buf_2
 
