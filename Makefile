@@ -12,8 +12,10 @@ export FLOW_HOME
 KIT       = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 INPUTS    = -493,-312,-131,-12,7,187,372,488
 BUILD     = build/rtl
+FLOW      = build/flow
+ROUTED    = $(FLOW)/results/ihp-sg13g2/ronta_control/base
 
-.PHONY: all rtl layout sizing convert test unit signoff pending cpu-time clean plots \
+.PHONY: all rtl routed layout sizing convert test unit signoff pending cpu-time clean plots \
         crossings over-range offset-seeds threshold-seeds datasheet-plots
 
 all: rtl
@@ -35,6 +37,22 @@ $(BUILD)/ronta_control.json: rtl/ronta_control.sv rtl/synth.ys
 
 $(BUILD)/ronta_control.spice: $(BUILD)/ronta_control.json rtl/spice_netlist.py | $(VENV)/bin/python
 	$(PYTHON) rtl/spice_netlist.py $< $(KIT)/spice/sg13g2_stdcell.spice $@
+
+# ------------------------------------------------------------------------------
+# Routed control logic
+# ------------------------------------------------------------------------------
+
+routed: $(FLOW)/ronta_control.spice
+
+$(ROUTED)/6_final.v: $(BUILD)/ronta_control.json $(wildcard flow/*)
+	TMPDIR=/tmp flow/run.sh $(FLOW)
+
+$(FLOW)/ronta_control.json: $(ROUTED)/6_final.v
+	TMPDIR=/tmp yosys -q -l $(FLOW)/read_back.log -p "read_liberty -lib $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+	  read_verilog $<; hierarchy -check -top ronta_control; write_json $@"
+
+$(FLOW)/ronta_control.spice: $(FLOW)/ronta_control.json $(ROUTED)/6_final.v rtl/spice_netlist.py | $(VENV)/bin/python
+	$(PYTHON) rtl/spice_netlist.py $< $(KIT)/spice/sg13g2_stdcell.spice $@ --def $(ROUTED)/6_final.def
 
 # ------------------------------------------------------------------------------
 # Python with NumPy and gdstk
@@ -74,7 +92,7 @@ convert: rtl
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: rtl layout | $(VENV)/bin/python
+test: rtl routed layout | $(VENV)/bin/python
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 	$(PYTHON) layout/rule_check.py build/gds/residue_stage.gds --cell residue_stage | tee build/rule_check.txt
 	grep -qx 'lu_b_violations = 0' build/rule_check.txt
@@ -91,7 +109,7 @@ test: rtl layout | $(VENV)/bin/python
 unit: | $(VENV)/bin/python
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-signoff: rtl layout
+signoff: rtl routed layout
 	signoff run signoff/residue_stage.toml
 	signoff run signoff/ronta.toml
 

@@ -31,7 +31,7 @@ def converter_deck(corner, vin_mv):
     if CONTROL_IMAGE not in control:
         raise bench.SimulationError(f"the co-simulation netlist does not name {CONTROL_IMAGE}")
     control = control.replace(CONTROL_IMAGE, "./control.vvp")
-    circuit = "\n".join([bench.circuit_body("sub_adc.sp"), bench.circuit_body("ronta.sp"), control])
+    circuit = "\n".join([bench.circuit_body(name) for name in ("sub_adc.sp", "logic_header.sp", "ronta.sp")] + [control])
     body, count = re.subn(r"^\.param\s+vin_mv\s*=.*$", f".param vin_mv  = {vin_mv:g}", body, count=1, flags=re.MULTILINE)
     if count != 1:
         raise bench.SimulationError("the adc deck has no vin_mv parameter")

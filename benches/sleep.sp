@@ -4,7 +4,9 @@ Ronta power-down current with the clock stopped low and then high
 * ==============================================================================
 
 .include ../circuits/ronta.sp
-.include ../build/rtl/ronta_control.spice
+
+* Control logic as routed by the flow (make routed)
+.include ../build/flow/ronta_control.spice
 
 * Looser tolerances than the project's default, and KLU, keep this run short;
 * 10 uV and 0.05% stay far below an LSB (0.98 mV). The 1 Tohm shunt on every
@@ -35,8 +37,17 @@ xres    outp outn vcmi vocm VREFP VREFN b1pa b2pa bfpa b1na b2na bfna
 +       dha dla dhb dlb tga tgb ibop PD VDD_RESIDUE VSS residue_stage
 xsub    VINP VINN outp outn VREFP VREFN vocm trk trkb sgn sgnb strobe high low PD VDD_SUB VSS sub_adc
 
-xctl    CLK PD dha dla dhb dlb DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0
-+       DVALID track sign nulling short preset VDD_CONTROL VSS ronta_control
+* The control pin feeds the header, so its current is that of the logic on
+* the switched rail, the header and the isolation gates.
+xctl    CLK pd_logic dha dla dhb dlb dout9_core dout8_core dout7_core dout6_core dout5_core
++       dout4_core dout3_core dout2_core dout1_core dout0_core dvalid_core track_core sign_core
++       nulling_core short_core preset_core vlogic VSS ronta_control
+xheader PD pd_logic vlogic
++       track_core sign_core nulling_core short_core preset_core
++       dout9_core dout8_core dout7_core dout6_core dout5_core dout4_core
++       dout3_core dout2_core dout1_core dout0_core dvalid_core
++       track sign nulling short preset DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4
++       DOUT3 DOUT2 DOUT1 DOUT0 DVALID VDD_CONTROL VSS logic_header
 .ends ronta_by_block
 
 * ------------------------------------------------------------------------------

@@ -7,6 +7,7 @@
 .include bootstrap_switch.sp
 .include residue_stage.sp
 .include sub_adc.sp
+.include logic_header.sp
 
 * The control logic is defined by the bench: its RTL in d_cosim
 * (ronta_control_cosim.sp) or its synthesised netlist.
@@ -40,7 +41,20 @@ xsub    VINP VINN outp outn VREFP VREFN vocm trk trkb sgn sgnb strobe high low P
 * ------------------------------------------------------------------------------
 * Control logic
 * ------------------------------------------------------------------------------
-xctl    CLK PD dha dla dhb dlb DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0
-+       DVALID track sign nulling short preset VDD VSS ronta_control
+xctl    CLK pd_logic dha dla dhb dlb dout9_core dout8_core dout7_core dout6_core dout5_core
++       dout4_core dout3_core dout2_core dout1_core dout0_core dvalid_core track_core sign_core
++       nulling_core short_core preset_core vlogic VSS ronta_control
+
+* ------------------------------------------------------------------------------
+* Switched logic supply
+* ------------------------------------------------------------------------------
+* The control logic runs from vlogic, which is cut in power-down. Its outputs
+* pass always-on isolation gates, and it stays in reset until vlogic is up.
+xheader PD pd_logic vlogic
++       track_core sign_core nulling_core short_core preset_core
++       dout9_core dout8_core dout7_core dout6_core dout5_core dout4_core
++       dout3_core dout2_core dout1_core dout0_core dvalid_core
++       track sign nulling short preset DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4
++       DOUT3 DOUT2 DOUT1 DOUT0 DVALID VDD VSS logic_header
 
 .ends ronta

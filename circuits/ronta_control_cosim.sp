@@ -13,15 +13,20 @@
 * a timepoint inside it gives an unknown, and 0-X-1 is two clock edges in the
 * logic. Its delay is 10 ps, not the default 1 ns, so that a PD release 1 ns
 * before a clock edge reaches the synchronizer before that edge, as in silicon.
-xin_clk  clk_a  CLK VDD VSS sg13g2_buf_1
-xin_pd   pd_a   PD  VDD VSS sg13g2_buf_1
+* VDD is the switched logic supply. PD is sensed through an inverter and turned
+* back in the digital domain, so that the logic reads power-down whenever that
+* supply is down, as the flops of the netlist lose their state there.
+xin_clk  clk_a     CLK VDD VSS sg13g2_buf_1
+xin_pd   pd_bar_a  PD  VDD VSS sg13g2_inv_1
 xin_dha  dha_a  DHA VDD VSS sg13g2_buf_1
 xin_dla  dla_a  DLA VDD VSS sg13g2_buf_1
 xin_dhb  dhb_a  DHB VDD VSS sg13g2_buf_1
 xin_dlb  dlb_a  DLB VDD VSS sg13g2_buf_1
 
-asense [clk_a pd_a dha_a dla_a dhb_a dlb_a] [clk_d pd_d dha_d dla_d dhb_d dlb_d] sense
+asense [clk_a pd_bar_a dha_a dla_a dhb_a dlb_a] [clk_d pd_bar_d dha_d dla_d dhb_d dlb_d] sense
 .model sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
+apd_invert pd_bar_d pd_d invert
+.model invert d_inverter rise_delay=10p fall_delay=10p
 
 * ------------------------------------------------------------------------------
 * Logic

@@ -77,8 +77,8 @@ The plan was reviewed before design work by reviewers who had the requirements a
    * - DR-12
      - The logic's leakage at fast and 85 C is not in the Liberty and could exceed its 0.5 uA share.
      - risks a row
-     - Serial correction to keep the logic small; a header if the sleep bench shows more than 1.2 uA for logic and clock path.
-     - sleep bench at fast, 85 C, with the synthesised netlist at transistor level (row sleep_current).
+     - Serial correction to keep the logic small. The routed logic drew 2.220 uA at fast, so the control logic runs from a switched rail behind a sg13_hv_pmos header with held outputs (note on the header on the control logic).
+     - sleep bench at fast, 85 C, with the routed netlist at transistor level (row sleep_current, 1.541 uA).
    * - DR-13
      - Channels long enough for 72 dB raise Cin above 110 fF, drop beta to 0.37 and bring the second pole near crossover.
      - costs margin
@@ -147,7 +147,7 @@ The plan was reviewed before design work by reviewers who had the requirements a
    * - R3-8
      - Sleep current had 8% margin at fast with the clock stopped low only, and the logic and phase generator drew about 2 uA of it.
      - risks a row
-     - Pending: a header on the kit-cell logic and the phase generator was drawn and simulated, but with it 5 of the 8 adc runs at slow stopped with timestep too small, so it is not in the design (note on the logic header). The sleep bench now rests the clock low and then high and lists the current by block.
+     - Fixed: the control logic runs behind a header with its 16 outputs held, and the phase generator stays on VDD (note on the header on the control logic). The first header, which also cut the phase generator, stopped 5 of the 8 adc runs at slow and was taken out. The sleep bench rests the clock low and then high, lists the current by block, and reads 1.541 uA at fast.
      - sleep bench with the clock stopped low and high, current by block (row sleep_current).
    * - R3-9
      - One whole-IP run took 18 to 22 CPU-minutes and the whole run about 500 CPU-minutes, against 180 for CI on 2 cores.

@@ -14,10 +14,13 @@ export PLATFORM           = ihp-sg13g2
 
 export VERILOG_FILES      = $(FLOW_DIR)/../rtl/ronta_control.sv
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
-export SYNTH_HDL_FRONTEND = slang
-export ABC_CLOCK_PERIOD_IN_PS = 166667
-
 export NUM_CORES          = 1
+
+# The flow starts from the netlist of rtl/synth.ys (make rtl) and does not
+# synthesise again. Its own synthesis mapped the same flops into 280 cells
+# against 200, and the extra cells leaked about 0.3 uA more in power-down.
+
+export SYNTH_NETLIST_FILES = $(FLOW_DIR)/../build/rtl/ronta_control.v
 
 # ------------------------------------------------------------------------------
 # Corners
@@ -43,14 +46,35 @@ export PLACE_DENSITY      = 0.60
 
 export PLACE_PINS_ARGS    = -exclude left:* -exclude right:*
 
+# No port buffers, because each one leaks in power-down and the ports close
+# timing without them.
+
+export DONT_BUFFER_PORTS  = 1
+
 # ------------------------------------------------------------------------------
 # Clock tree
 # ------------------------------------------------------------------------------
 # The kit's fanout limit of 8 holds on the clock tree too, so the leaf clusters
-# stay at 8 sinks and the root gets buffers every 100 um.
+# stay at 8 sinks and the root gets buffers every 100 um. The tree is built of
+# sg13g2_buf_1 and without dummy loads to keep its leakage low, which at 6 MHz
+# still leaves positive hold slack. CTS_ARGS replaces the arguments that the
+# flow derives from the other CTS variables, so it repeats them.
 
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
+export CTS_BUF_LIST       = sg13g2_buf_1
+export CTS_ARGS           = -sink_clustering_enable -repair_clock_nets \
+                            -distance_between_buffers $(CTS_BUF_DISTANCE) \
+                            -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+                            -buf_list $(CTS_BUF_LIST) -dont_use_dummy_load
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+# Hold repair takes sg13g2_dlygate4sd2_1, which leaks less at 85 C than the
+# sg13g2_dlygate4sd3_1 it picks otherwise. The platform adds its own list.
+
+export DONT_USE_CELLS     = sg13g2_dlygate4sd3_1
 
 # ------------------------------------------------------------------------------
 # Routing and fill
