@@ -1,7 +1,7 @@
 Residue gain of the drawn stage
 ===============================
 
-The row residue_gain (residue bench, at most 0.2% at every corner) was missed by the first extraction of the drawn residue stage. Two redrawn floorplans bring typical and slow within the row. Fast still misses it, by a margin that the wiring no longer explains. Every figure below is from signoff sim on a copy of the stage's configuration whose layout key points at the GDS of that attempt, with -j 1, in run folders under /work/runs/layout. Figures are extracted unless marked as schematic.
+The row residue_gain (residue bench, at most 0.2% at every corner) was missed by the first extraction of the drawn residue stage. Two redrawn floorplans bring typical and slow within the row. Fast still misses it, by a margin that the wiring no longer explains. Every figure of attempts 1 to 3 is from signoff sim on a copy of the stage's configuration whose layout key points at the GDS of that attempt, with -j 1, in run folders under /work/runs/layout. Attempt 4 was run with signoff run on such a copy, in run folders under /work/runs/layout4. Figures are extracted unless marked as schematic.
 
 1 Results
 ---------
@@ -36,6 +36,11 @@ The following table gives the row's figure, the largest step gain error of the f
      - 0.155
      - 0.163
      - a3_fast, a3_typical, a3_slow
+   * - Attempt 4, 1075.0 x 222.1 um
+     - 0.242
+     - 0.153
+     - 0.153
+     - a4_full2 (layout4)
 
 The schematic figures recorded earlier (0.140, 0.053 and 0.043%) date from before the stage lost its estimated wire loads. Without them the schematic errs by about +1 mV in the direction of the digit in steps 2 to 4, so it misses fast and typical itself. This error does not appear in any extraction, even with the extracted transistors set back to pre_layout=1 (x_a2_couple_pre_fast), and its cause was not traced.
 
@@ -80,7 +85,40 @@ The signed step gain errors at fast are -0.261, -0.150, -0.160 and -0.124%. With
 
 The hold switches are drawn with their source and drain columns 2.4 um apart instead of 0.8 um, and turned round so that the output column comes first and the output track ends before the hold node's stubs rise. OUTP to auxp falls from 0.92 to 0.62 fF and OUTN to auxn from 0.81 to 0.56 fF. The signed step gain errors at fast are -0.242, -0.134, -0.144 and -0.108%. DRC and LVS pass (signoff run --only drc,lvs, run folder a3_drclvs), and layout/rule_check.py finds no violation of either rule. Attempt 3 is the drawing kept.
 
-5 What remains
+5 Attempt 4, sampling-enable delay
+----------------------------------
+
+The capacitor pair's schematic gained a delay cell in its sampling enable (xpsd, an sg13g2_dlygate4sd3_1 from PS to psd, which replaces PS on the first input of xsampb), so the drawing of attempt 3 no longer matched it. In the attempt-3 GDS LVS found 8 NMOS and 8 PMOS fewer than the schematic (run folder /work/runs/layout4/a3_lvs). The drawn stage's list of capacitor-pair cells gains xpsd after xsampb, so each pair's logic row takes one more cell and PS and psd get their own tracks like the rest of the logic. Placed before xsampb, the cell's short psd track needed a new level and the stage grew by 0.9 um in height (placements compared in /work/runs/layout4/probe). Placed after it, the track fits into an existing level and the stage keeps its 1075.0 x 222.1 um.
+
+Only five tracks of the channel change level (P2, and nup, ndown, pad and sampb of pair B), every one of them in the upper part of the channel among the logic nets. The summing nodes, the outputs and the hold nodes keep their terminals and their tracks, and their extracted capacitance to every other net is unchanged to 5 aF against attempt 3. DRC and LVS pass (run folder /work/runs/layout4/a4_drclvs, 725 devices and 37 ports), and layout/rule_check.py reports no violation of either rule.
+
+The extracted figures are from ``signoff run`` on the copy of the configuration, with -j 2 and the project's venv first on the path, run folder /work/runs/layout4/a4_full2. The signed step gain errors are given in the following table, with attempt 3 for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Attempt 3, steps 1 to 4 (%)
+     - Attempt 4, steps 1 to 4 (%)
+     - residue_gain, attempt 4 (%)
+   * - Fast
+     - -0.242, -0.134, -0.144, -0.108
+     - -0.242, -0.136, -0.140, -0.113
+     - 0.242
+   * - Typical
+     - -0.155, -0.055, -0.135, -0.085
+     - -0.153, -0.055, -0.122, -0.087
+     - 0.153
+   * - Slow
+     - -0.153, -0.067, -0.163, -0.098
+     - -0.153, -0.066, -0.129, -0.094
+     - 0.153
+
+The delay moves only step 3 by more than 0.1 mV in either conversion. In attempt 3 the errors of that step held an offset of -0.93, -0.84 and -0.68 mV at fast, typical and slow, against about +0.5 mV in steps 2 and 4. With the delay they hold +0.48, +0.27 and +0.13 mV, and the gain part of step 3 falls at typical and slow. Why the delay moves step 3 alone was not traced. Slow, which step 3 set, falls from 0.163 to 0.153%, and step 1 now sets the row at every corner. Fast still misses the row by the op-amp's finite gain, as section 6 explains.
+
+The planted fault still removes the Via4 under every strap landing. Only its hunk header moved by one line, to follow the added cell. The copy of the configuration cannot catch it, because its absolute layout key makes the fault's LVS read the clean GDS (faults group in a4_full2). Built from a patched copy of the script into /work/runs/layout4/gds/fault.gds, the fault fails LVS with 42 cap_cmim in the layout against 30 in the schematic (``signoff run --only lvs``, run folder /work/runs/layout4/fault_lvs).
+
+6 What remains
 --------------
 
-The couplings left in attempt 3 account for -0.02 to -0.06% at fast, step by step, against the netlist without them. The rest of the 0.242% is the op-amp's finite gain at fast (64.6 dB against 66 dB, the open row opamp_gain) acting on the extracted transistors, and is largest in step 1, whose output swing is widest. Fast therefore needs more op-amp gain at that corner, which is a change to the circuit, not to the drawing.
+The couplings left in attempts 3 and 4 account for -0.02 to -0.06% at fast, step by step, against the netlist without them. The rest of the 0.242% is the op-amp's finite gain at fast (64.6 dB against 66 dB, the open row opamp_gain) acting on the extracted transistors, and is largest in step 1, whose output swing is widest. Fast therefore needs more op-amp gain at that corner, which is a change to the circuit, not to the drawing.
