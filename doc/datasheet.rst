@@ -6,7 +6,7 @@ Ronta 10-bit 500 kS/s cyclic ADC
 
 Ronta is a 10-bit, 500 kS/s cyclic ADC IP for IHP SG13G2 with sg13_lv devices. It is made for a duty-cycled image-sensor housekeeping chip that reads column references and thermal diodes in short bursts, so its wake-up time and sleep current matter as much as its accuracy. It converts a 1.0 Vpp differential input around 0.6 V from a 6 MHz clock.
 
-One 1.5-bit residue stage with Cs = Cf = 500 fF per side is reused for all nine residue steps. Two capacitor pairs take turns, one amplifying its residue with gain 2 while the other samples it, so every clock phase is one residue step. Two StrongARM comparators with thresholds at +125 mV and -125 mV give each step its digit, and a sign decision on the ninth residue gives the tenth bit. The op-amp is a two-stage Miller design with switched-capacitor CMFB. Its input common mode (VCMI, about 0.25 V) is set apart from the signal's to keep the PMOS input pair saturated at 1.08 V, slow and cold, and an auxiliary nulling pair removes the op-amp offset while the input is tracked. The control logic counts phases, registers the digits and forms the code with redundant-sign correction.
+One 1.5-bit residue stage with Cs = Cf = 500 fF per side is reused for all nine residue steps. Two capacitor pairs take turns, one amplifying its residue with gain 2 while the other samples it, so every clock phase is one residue step. Two StrongARM comparators with thresholds at +125 mV and -125 mV give each step its digit, and a sign decision on the ninth residue gives the tenth bit. The op-amp is a two-stage Miller design with switched-capacitor CMFB. Its input common mode (VCMI, about 0.25 V) is set apart from the signal's to keep the PMOS input pair saturated at 1.08 V, slow and cold, and an auxiliary nulling pair removes the op-amp offset while the input is tracked. The control logic counts phases, registers the digits and forms the code with redundant-sign correction. In power-down its supply is cut by a header and its outputs are held.
 
 ::
 
@@ -27,8 +27,9 @@ One 1.5-bit residue stage with Cs = Cf = 500 fF per side is reused for all nine 
                        |                               |          |
                 +------v---------------+         +-----+--------+ |
                 | sub-ADC: 2 StrongARM |--H, L-->| control      |<+
-                +----------------------+         | logic        |--> DOUT[9:0]
-            bias + start-up + VCMI --> all       +--------------+--> DVALID
+                +----------------------+         | logic behind |--> DOUT[9:0]
+            bias + start-up + VCMI --> all       | its header   |--> DVALID
+                                                 +--------------+
 
 2 Pins
 ------
@@ -99,7 +100,7 @@ Every bench drives VINP and VINN through 5 kohm per side, the references through
 4 Electrical characteristics
 ----------------------------
 
-The following table gives the main figures over the three corners. The source column says whether a figure comes from the model, the schematic or the extracted layout. Run A is one .ci/run of a clean clone in which every row that uses the residue stage simulated its extraction (the layout key of the residue stage added to signoff/ronta.toml). Run B is `signoff sim signoff/ronta.toml BENCH --corner CORNER -j 1` on the schematic configuration that is kept, and run C is `signoff run signoff/residue_stage.toml` inside run A. In run A, two of the eight adc runs at fast and one at slow stopped with timestep too small, and in run B all eight at slow ran. Section 9 lists the rows still missed.
+The following table gives the main figures over the three corners. The source column says whether a figure comes from the model, the schematic or the extracted layout. Whole-IP figures come from signoff sim runs of the schematic configuration that is kept (signoff/ronta.toml), named in the source column, with the run folders given in the design notes on the header on the control logic and on the whole-IP stops. The extracted figures come from the residue stage's own configuration (signoff/residue_stage.toml) on the fourth drawing. Section 9 lists the rows still missed.
 
 .. list-table::
    :header-rows: 1
@@ -113,45 +114,45 @@ The following table gives the main figures over the three corners. The source co
    * - Code error, eight DC inputs, first code after release
      - 1 LSB
      - 1 LSB
-     - 2 LSB (6 of 8 inputs ran)
+     - 1 LSB
      - 4 LSB
-     - extracted stage, run A (typical, fast); schematic, run B (slow)
+     - schematic, signoff sim adc at each corner
    * - Residue step gain error, 70 ns
-     - 0.152%
-     - 0.163%
-     - 0.243%
+     - 0.153%
+     - 0.153%
+     - 0.242%
      - 0.2%
-     - extracted, run C
+     - extracted, signoff run on the residue stage's configuration
    * - Residue step gain error, 70 ns
-     - 0.240%
-     - 0.099%
-     - 0.341%
+     - 0.047%
+     - 0.020%
+     - 0.130%
      - 0.2%
-     - schematic, signoff sim on the residue stage's configuration with --schematic
+     - schematic, signoff sim residue at each corner
    * - Op-amp gain with the residue load
      - 70.3 dB
      - 71.0 dB
      - 64.6 dB
      - 66 dB
-     - schematic, run A (loop bench)
+     - schematic, loop bench, CI run of commit 6f1398c (op-amp unchanged since)
    * - Op-amp gain-bandwidth
      - 100.2 MHz
      - 73.9 MHz
      - 131.6 MHz
      - 70 MHz
-     - schematic, run A
+     - schematic, loop bench, the same run
    * - Differential loop phase margin
      - 75.9 deg
      - 71.0 deg
      - 73.9 deg
      - 60 deg
-     - schematic, run A
+     - schematic, loop bench, the same run
    * - Upper / lower threshold error, no mismatch
      - -1.7 / +2.2 mV
      - -4.2 / +8.5 mV
      -
      - +-80 mV
-     - schematic, run A
+     - schematic, sub_adc bench, the same run
    * - Upper / lower / sign threshold, mean and 3 sigma of 30 samples
      - -27.2 to +20.5 / -20.9 to +23.8 / -27.5 to +23.4 mV
      -
@@ -159,23 +160,23 @@ The following table gives the main figures over the three corners. The source co
      - +-80 mV
      - schematic, signoff sim sub_adc --corner typical --samples 30
    * - Input offset, mean and 3 sigma of 30 samples
-     - -1.066 to +0.994 mV
+     - -1.044 to +0.974 mV
      -
      -
      - 0.977 mV
-     - schematic, make offset-seeds
+     - schematic, signoff sim offset --corner typical --samples 30
    * - SNDR, 240 kHz, -1 dBFS
      - 59.09 dB
      - 59.54 dB
      - 58.52 dB
      - 54 dB (57 dB stretch)
      - model, model bench at each corner (section 7)
-   * - Model code against transistor code, DC inputs at typical
-     - 0 LSB at -12, +7 and +187 mV, 1 LSB at -493 mV
+   * - Model code against transistor code, eight DC inputs at typical
+     - 1 LSB
      -
      -
      - 2 LSB
-     - model and schematic, agreement bench
+     - model and schematic, signoff sim adc agreement --corner typical
 
 5 Timing
 --------
@@ -196,18 +197,18 @@ A conversion takes 12 clock cycles, numbered from the first residue step, and a 
      - logic bench
    * - DOUT stable before DVALID rises
      - 83.3 ns (40 ns required)
-     - schematic, run A (adc bench)
+     - schematic, signoff sim adc at each corner
    * - PD release to the first valid code
-     - 1.917 us at slow (2.0 us limit, 1 us stretch)
-     - extracted stage, run A (wake bench)
+     - 1.919 us at slow and typical, 1.917 us at fast (2.0 us limit, 1 us stretch)
+     - schematic, signoff sim wake at each corner
 
-PD passes a two-flop synchronizer. The sequencer's reset state is the first tracking cycle, so the first DVALID comes at most 11.5 cycles after release. The logic bench releases PD 1 ns before and after every clock edge and in the middle of each phase, and its longest release to DVALID was 1915.7 ns. The wake stretch of 1 us is out of reach of this sequence, because the synchronizer, one cycle of tracking and the five and a half cycles from the first residue to DVALID already take 1.42 us.
+PD first turns on the header of the control logic, whose rail is up within a few nanoseconds, and then passes a two-flop synchronizer. The sequencer's reset state is the first tracking cycle, so the first DVALID comes at most 11.5 cycles after release. The logic bench releases PD 1 ns before and after every clock edge and in the middle of each phase, and its longest release to DVALID was 1915.7 ns. The wake stretch of 1 us is out of reach of this sequence, because the synchronizer, one cycle of tracking and the five and a half cycles from the first residue to DVALID already take 1.42 us.
 
 The following plot shows the wake bench at typical on the schematic (signoff sim signoff/ronta.toml wake --corner typical -j 1): PD released 1 ns before a clock edge after a settled sleep, and again 1 ns after an edge after a short sleep, with the input stepped between the ends of full scale 10 ns before each release. That run read 1.917 us to the first code and 2.4 mV of common-mode error at the first residue.
 
 .. image:: plots/wake.png
 
-The control logic is routed by the kit's stock OpenROAD flow (flow/run.sh) at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. It routes with no violation, with 42.27 ns of setup slack and 0.127 ns of hold slack (flow bench, routed and extracted logic).
+The control logic is routed by the kit's stock OpenROAD flow (flow/run.sh) at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. The flow places and routes the Yosys netlist that the co-simulation also uses, with no port buffers and a clock tree of buf_1 cells, to keep the leakage low. It routes with no violation, with 42.19 ns of setup slack and 0.136 ns of hold slack (flow bench on the routed and extracted logic, note on the routed logic in the sleep bench).
 
 6 Power
 -------
@@ -222,41 +223,39 @@ The following table gives the supply current and power. Active power is averaged
      - Limit
      - Source, run
    * - Active power at 500 kS/s, 1.2 V, 27 C, -12 mV input
-     - 0.550 mW
+     - 0.530 mW
      - 1.8 mW
-     - extracted stage, run A
+     - schematic, signoff sim adc --corner typical
    * - Power-down current, clock stopped low, fast 85 C
-     - 2.894 uA
+     - 1.541 uA
      - 3 uA
-     - schematic, run B (sleep bench)
+     - schematic with the routed logic, signoff sim sleep --corner fast
    * - Power-down current, clock stopped high, fast 85 C
-     - 2.878 uA
+     - 1.531 uA
      - 3 uA
-     - schematic, run B
-   * - Reference current in power-down, fast 85 C
-     - 0.48 nA
-     -
-     - schematic, run B
+     - schematic with the routed logic, the same run
 
-The following table gives the power-down current at fast by block, with the clock stopped low, from the copy of the top level in the sleep bench that has a supply source for each block (schematic, run B).
+In power-down the control logic runs from a rail that a sg13_hv_pmos header (500 um by 0.4 um) cuts, and its 16 outputs pass always-on gates that hold the levels the logic gives in reset. The phase generator stays on VDD. The following table gives the power-down current at fast by block, with the clock stopped low, from the copy of the top level in the sleep bench that has a supply source for each block (the same run).
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Current
-   * - control logic
-     - 1.495 uA
    * - residue stage
      - 0.556 uA
    * - phase generator
      - 0.452 uA
    * - bias
      - 0.244 uA
+   * - control logic on its cut rail, header and isolation gates
+     - 0.117 uA
    * - bootstrap switches, both
      - 0.090 uA
    * - sub-ADC
      - 0.056 uA
+
+With the logic on VDD, the routed logic alone would draw 1.624 uA at fast.
 
 7 Noise and linearity
 ---------------------
@@ -325,4 +324,4 @@ The residue stage (op-amp, CMFB, both capacitor pairs, their switches and the ou
 9 Rows still open
 -----------------
 
-signoff/pending lists every row and part not met, with its best figure and reason. The rows missed at this build are residue_gain at fast on the extracted stage (0.243%) and at fast and typical on the schematic, opamp_gain at fast (64.6 dB), the input offset over 30 samples, and the wake stretch. The agreement bench was run at four of its eight inputs outside CI. The CI job exceeds its CPU budget, the extracted residue stage is not simulated in the whole-IP rows for that reason, and the header that would take the power-down current to 1.5 uA is not in the design.
+signoff/pending lists every row and part not met, with its best figure and reason. The rows missed at this build are residue_gain at fast on the extracted stage (0.242%), opamp_gain at fast (64.6 dB), the input offset over 30 samples, and the wake stretch. The whole-IP rows simulate the schematic of the residue stage, because its extraction nearly doubles each whole-IP run and the CI job would leave its CPU budget.

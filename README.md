@@ -21,39 +21,37 @@ VINN --+--[switches ]--+-->| residue stage               |    |
             +------v---------------+         +-----+--------+ |
             | sub-ADC: 2 StrongARM |--H, L-->| control      |<+
             +----------------------+         | (SV, d_cosim)|--> DOUT[9:0]
-        bias + start-up + VCMI --> all       +--------------+--> DVALID
+        bias + start-up + VCMI --> all       | behind header|--> DVALID
+                                             +--------------+
 ```
 
 ## Results
 
-The table below gives the state of the transistor build and of the third drawn residue stage. Every figure comes from a simulation with junction areas and is named by its bench. The residue stage's schematic carries no estimated wire loads, because LVS refuses ideal elements. Figures marked extracted come from `signoff run signoff/residue_stage.toml`, on the capacitance extracted from the layout that layout/residue_stage.py draws. Where a row is judged at every corner, the worst of typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) is given with its corner.
+The table below gives the state of the transistor build and of the fourth drawn residue stage. Every figure comes from a simulation with junction areas and is named by its bench. The whole-IP rows simulate the schematic of the residue stage, which carries no estimated wire loads because LVS refuses ideal elements. Figures marked extracted come from `signoff run signoff/residue_stage.toml`, on the capacitance extracted from the layout that layout/residue_stage.py draws. Where a row is judged at every corner, the worst of typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) is given with its corner. Figures marked sim come from `signoff sim signoff/ronta.toml BENCH --corner CORNER` runs of this build, named in the design notes, and the others from the CI run given below the table.
 
 | Figure | Value | Limit | Bench | Source |
 |---|---|---|---|---|
-| Figure | Value | Limit | Bench | Source |
-|---|---|---|---|---|
-| DC inputs at typical, largest code error of eight, first conversion after release | 1 LSB | 4 LSB | adc | extracted residue stage |
-| Active power at 500 kS/s, typical, -12 mV | 0.550 mW | 1.8 mW | adc | extracted residue stage |
-| Power-down current, clock stopped low or high, fast 85 C | 2.889 uA | 3 uA | sleep | extracted residue stage |
-| Release to first valid code | 1.917 us at slow | 2.0 us | wake | extracted residue stage |
-| Output common-mode error at R1 after release | 25.2 mV at slow, missed | 20 mV | wake | extracted residue stage |
-| Residue gain error, 70 ns window, drawn stage | 0.152% typical, 0.163% slow, 0.243% fast, missed at fast | 0.2% | residue | extracted |
-| Residue gain error, schematic without wire loads | 0.099% slow, 0.240% typical, 0.341% fast, missed | 0.2% | residue | schematic |
-| Op-amp gain with the residue load | 64.6 dB at fast, missed | 66 dB | loop | extracted residue stage |
-| Op-amp gain-bandwidth | 73.9 MHz at slow | 70 MHz | loop | extracted residue stage |
-| Differential / common-mode / nulling loop phase margin | 71.0 / 105.9 / 76.9 deg at slow | 60 / 45 / 45 deg | loop | extracted residue stage |
+| DC inputs, largest code error of eight, first conversion after release | 1 LSB at every corner | 4 LSB | adc | schematic, sim |
+| Active power at 500 kS/s, typical, -12 mV | 0.530 mW | 1.8 mW | adc | schematic, sim |
+| Power-down current, clock stopped low or high, fast 85 C, routed logic behind its header | 1.541 uA | 3 uA | sleep | schematic, sim |
+| Release to first valid code | 1.919 us at slow and typical | 2.0 us | wake | schematic, sim |
+| Output common-mode error at R1 after release | 9.7 mV at slow | 20 mV | wake | schematic, sim |
+| Residue gain error, 70 ns window, drawn stage | 0.153% typical, 0.153% slow, 0.242% fast, missed at fast | 0.2% | residue | extracted |
+| Residue gain error, schematic | 0.047% typical, 0.020% slow, 0.130% fast | 0.2% | residue | schematic, sim |
+| Op-amp gain with the residue load | 64.6 dB at fast, missed | 66 dB | loop | schematic |
+| Op-amp gain-bandwidth | 73.9 MHz at slow | 70 MHz | loop | schematic |
+| Differential / common-mode / nulling loop phase margin | 71.0 / 105.9 / 76.9 deg at slow | 60 / 45 / 45 deg | loop | schematic |
 | Bias settling after release and supply ramp | 67 ns at slow | 500 ns | startup | schematic |
 | Upper / lower threshold, no mismatch, slow | -4.2 / +8.5 mV | +-80 mV | sub_adc | schematic |
 | Capacitor pair output switch Ron, slow 85 C | 500 ohm | 1 kohm | switch | schematic |
-| Input offset over mismatch, 30 samples, mean and 3 sigma | -1.066 to +0.994 mV, missed | 0.977 mV | offset | schematic |
+| Input offset over mismatch, 30 samples, mean and 3 sigma | -1.044 to +0.974 mV, missed | 0.977 mV | offset | schematic, sim (make offset-seeds) |
 | Layout area of the residue stage | 0.239 mm2 (1075.0 x 222.1 um) | | layout | drawn |
-| SNDR, 240 kHz, -1 dBFS, slow (stretch 57 dB) | 59.54 dB | 54 dB | model | model, on the schematic's block runs, last CI run |
-| Model code against transistor code, eight DC inputs at typical | 1 LSB | 2 LSB | agreement | model and schematic, last CI run |
-| Control logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | logic | RTL, last CI run |
-| Routed control logic: violations, setup and hold slack at slow and fast | 0, 42.27 ns, 0.127 ns | 0, 0, 0 | flow | routed layout, last CI run |
-| DC inputs at fast, largest code error | 1 LSB, 2 of 8 runs stop | 4 LSB | adc | schematic, last CI run |
+| SNDR, 240 kHz, -1 dBFS, slow (stretch 57 dB) | 59.54 dB | 54 dB | model | model, on the schematic's block runs |
+| Model code against transistor code, eight DC inputs at typical | 1 LSB | 2 LSB | agreement | model and schematic, sim |
+| Control logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | logic | RTL |
+| Routed control logic: violations, setup and hold slack at slow and fast | 0, 42.19 ns, 0.136 ns | 0, 0, 0 | flow | routed layout |
 
-The figures marked extracted residue stage come from one .ci/run of a clean clone with the layout key of the residue stage added to signoff/ronta.toml, so that every row using that stage simulated its extraction. That run took 268.9 CPU-minutes of simulation for ronta and 9.8 for residue_stage on 8 cores, of which the 24 adc runs took 170.5 and the three wake runs 28.6, so the key is not kept and signoff/ronta.toml simulates the schematic of the residue stage. The last .ci/run of a clean clone, on the schematic configuration that is kept, took 225 CPU-minutes of user time and 42 minutes on 8 cores, against the plan's 180 CPU-minutes, and signoff/cpu_time.py printed 260 CPU-minutes of simulation, of which the 24 adc runs took 116, the 8 agreement runs 43 and the three wake runs 33. The input offset comes from make offset-seeds (30 samples). Figures marked schematic come from the same run for benches that do not use the residue stage, or from signoff sim runs of the schematic named in the design notes. signoff/pending lists every row that is not met and every part not built yet. The results of the longer runs outside CI are in the documents Ronta runs outside CI and Ronta block benches at the crossings.
+The rows without a sim mark are from the clean-clone .ci/run of commit 6f1398c, whose blocks those rows judge are unchanged since. That run took 221 CPU-minutes of user time and 34 minutes on 8 cores, against the 180 CPU-minutes of the run-time plan. The extraction of the residue stage nearly doubles a whole-IP run (one .ci/run with its layout key in signoff/ronta.toml took 268.9 CPU-minutes of simulation in ronta alone), so signoff/ronta.toml simulates the schematic of the residue stage. signoff/pending lists every row that is not met and every part not built yet. The results of the longer runs outside CI are in the documents Ronta runs outside CI and Ronta block benches at the crossings.
 
 ## Set-up
 
