@@ -46,12 +46,21 @@ def conversion(corner, vin_mv):
     return dict(code, supply_power_mw=figures["supply_power_mw"]), figures["cpu_s"]
 
 
+def corner_and_input(environment=os.environ):
+    """The corner and the DC input in mV that signoff gives a run."""
+    corner = bench.corner_from_environment(environment)
+    try:
+        vin_mv = float(environment.get("SIGNOFF_VIN_MV", "nan"))
+    except ValueError:
+        raise bench.SimulationError("SIGNOFF_VIN_MV is not a number") from None
+    if not math.isfinite(vin_mv):
+        raise bench.SimulationError("no value for SIGNOFF_VIN_MV")
+    return corner, vin_mv
+
+
 def main():
     try:
-        corner = bench.corner_from_environment()
-        vin_mv = float(os.environ.get("SIGNOFF_VIN_MV", "nan"))
-        if not math.isfinite(vin_mv):
-            raise bench.SimulationError("no value for SIGNOFF_VIN_MV")
+        corner, vin_mv = corner_and_input()
         figures, cpu = conversion(corner, vin_mv)
     except (bench.SimulationError, read_dout.WaveformError) as error:
         print(f"adc.py: {error}", file=sys.stderr)

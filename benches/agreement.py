@@ -3,8 +3,6 @@
 # agreement.py  One DC input on transistors and in the model
 # ==============================================================================
 
-import math
-import os
 import sys
 from pathlib import Path
 
@@ -39,10 +37,7 @@ def model_code(parameters, vin_mv):
 
 def main():
     try:
-        corner = bench.corner_from_environment()
-        vin_mv = float(os.environ.get("SIGNOFF_VIN_MV", "nan"))
-        if not math.isfinite(vin_mv):
-            raise bench.SimulationError("no value for SIGNOFF_VIN_MV")
+        corner, vin_mv = adc.corner_and_input()
         parameters, cpu = bench.block_runs(corner, residue=False, halvings=THRESHOLD_HALVINGS)
         transistors, cpu["adc"] = transistor_code(corner, vin_mv)
     except (bench.SimulationError, read_dout.WaveformError) as error:

@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
+import adc  # noqa: E402
 import model as bench  # noqa: E402
 import ronta_model  # noqa: E402
 
@@ -140,6 +141,14 @@ class Correction(unittest.TestCase):
 # Bench parsing
 # ==============================================================================
 
+def run_folders(top):
+    """Run folders of two benches at one corner, laid out as a sign-off lays them out."""
+    runs = [Path(top, "spec", name, "typical") for name in ("adc", "agreement")]
+    for run in runs:
+        run.mkdir(parents=True)
+    return runs
+
+
 class BenchOutput(unittest.TestCase):
 
     def test_figures_read(self):
@@ -164,6 +173,18 @@ class BenchOutput(unittest.TestCase):
             with self.assertRaises(bench.SimulationError):
                 bench.simulate("broken", deck, corner, ["x"])
 
+    def test_corner_and_input(self):
+        environment = {f"SIGNOFF_{name}": "1" for name in ["CORNER", "VDD", "TEMP", "VREFP", "VREFN", "VCM",
+                                                            "DIR", "HEADER", "NETLIST"]}
+        with self.assertRaises(bench.SimulationError):
+            adc.corner_and_input(environment)
+        environment["SIGNOFF_VIN_MV"] = "-312"
+        corner, vin_mv = adc.corner_and_input(environment)
+        self.assertEqual((corner["vdd"], vin_mv), (1.0, -312.0))
+        environment["SIGNOFF_VIN_MV"] = "-3l2"
+        with self.assertRaises(bench.SimulationError):
+            adc.corner_and_input(environment)
+
     def test_deck_digest_follows_content_not_path(self):
         with tempfile.TemporaryDirectory() as top:
             first, second = Path(top, "one"), Path(top, "two")
@@ -181,9 +202,7 @@ class BenchOutput(unittest.TestCase):
     def test_identical_decks_run_once(self):
         deck = "shared deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = v(a)*2\nprint x\nrusage time\n.endc\n.end\n"
         with tempfile.TemporaryDirectory() as top:
-            runs = [Path(top, "spec", bench_name, "typical") for bench_name in ("adc", "agreement")]
-            for run in runs:
-                run.mkdir(parents=True)
+            runs = run_folders(top)
             first = bench.simulate("double", deck, {"dir": str(runs[0])}, ["x"])
             second = bench.simulate("double", deck, {"dir": str(runs[1])}, ["x"])
             self.assertEqual((first["x"], second["x"]), (2.0, 2.0))
@@ -196,9 +215,8 @@ class BenchOutput(unittest.TestCase):
     def test_failure_is_shared(self):
         deck = "stopped deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = nosuchvector\nprint x\n.endc\n.end\n"
         with tempfile.TemporaryDirectory() as top:
-            runs = [Path(top, "spec", bench_name, "typical") for bench_name in ("adc", "agreement")]
+            runs = run_folders(top)
             for run in runs:
-                run.mkdir(parents=True)
                 with self.assertRaises(bench.SimulationError):
                     bench.simulate("broken", deck, {"dir": str(run)}, ["x"])
             self.assertFalse((runs[1] / "broken.sp").exists())
