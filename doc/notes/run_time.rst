@@ -42,3 +42,5 @@ Later builds made each whole-IP run dearer. The following table gives the CPU ti
 The extraction nearly doubles a whole-IP run, so the layout key is not kept in the whole-IP configuration. No further lever was measured, and the CI job stays above its budget, as the pending list says.
 
 The agreement bench converts the same eight inputs at typical as the adc bench, on the same netlist, and its eight runs repeat the same block runs. The adc bench is therefore a command bench that composes its deck as the agreement bench does, and both simulate through one function that runs a deck once within a sign-off. A deck is known by its text, with every included file standing for its statements and the control image for its content. The first run holds a lock while it simulates and leaves a record in the sign-off's folder, and a later run with the same deck reads the figures and DOUT waveform of the earlier one and books no CPU time. A bench run of adc and agreement at typical and -12 mV (signoff sim adc agreement --corner typical --at vin_mv=-12 -j 2, run folder /work/runs/lead/share_tt) gave the same code in both and 0 s for the agreement's conversion, whose block runs took 5.4 and 13.2 s. The agreement's eight runs took 2560 s in the last CI run, of which the conversions were nearly all.
+
+Three levers on the CI budget have been tried and kept: the truncation tolerance restored with xtrtol and every bench cut to its last judged instant (first table), the extracted residue stage left out of the whole-IP rows (second table), and the conversions shared between the adc and agreement benches (above). Each whole-IP run spends over 90% of its analysis time evaluating the 1266 PSP transistors of the IP at about 28,000 Newton iterations (adc at fast, -312 mV, run folder /work/runs/lead/dbgv_a), and most timepoints fall in the first 14 ns after each clock edge, where the phases switch. The breakpoints that keep the runs from stopping and the header of the control logic each add to that, by about 13% of timepoints for 0.25 ns spacing over the first 4 ns and about 10% of analysis time for the header's gates, so only the 2 to 3 ns and 12 to 13 ns stretches carry the finer spacing. A run at a looser reltol saves 9% and is not taken, because the stops came back there.
