@@ -1,7 +1,7 @@
 Residue gain of the drawn stage
 ===============================
 
-The row residue_gain (residue bench, at most 0.2% at every corner) was missed by the first extraction of the drawn residue stage. Two redrawn floorplans bring typical and slow within the row. Fast still misses it, by a margin that the wiring no longer explains. Every figure of attempts 1 to 3 is from signoff sim on a copy of the stage's configuration whose layout key points at the GDS of that attempt, with -j 1, in run folders under /work/runs/layout. Attempt 4 was run with signoff run on such a copy, in run folders under /work/runs/layout4. Figures are extracted unless marked as schematic.
+The row residue_gain (residue bench, at most 0.2% at every corner) was missed by the first extraction of the drawn residue stage. Two redrawn floorplans bring typical and slow within the row. Fast still misses it, by a margin that the wiring no longer explains. Every figure of attempts 1 to 3 is from signoff sim on a copy of the stage's configuration whose layout key points at the GDS of that attempt, with -j 1, in run folders under /work/runs/layout. Attempts 4 and 5 were run with signoff run on such a copy, in run folders under /work/runs/layout4 and /work/runs/layout5. Figures are extracted unless marked as schematic.
 
 1 Results
 ---------
@@ -41,6 +41,11 @@ The following table gives the row's figure, the largest step gain error of the f
      - 0.153
      - 0.153
      - a4_full2 (layout4)
+   * - Attempt 5, third op-amp candidate, 1080.3 x 223.0 um
+     - 0.211
+     - 0.152
+     - 0.247
+     - full (layout5)
 
 The schematic figures recorded earlier (0.140, 0.053 and 0.043%) date from before the stage lost its estimated wire loads. Without them the schematic errs by about +1 mV in the direction of the digit in steps 2 to 4, so it misses fast and typical itself. This error does not appear in any extraction, even with the extracted transistors set back to pre_layout=1 (x_a2_couple_pre_fast), and its cause was not traced.
 
@@ -114,11 +119,46 @@ The extracted figures are from ``signoff run`` on the copy of the configuration,
      - -0.153, -0.066, -0.129, -0.094
      - 0.153
 
-The delay moves only step 3 by more than 0.1 mV in either conversion. In attempt 3 the errors of that step held an offset of -0.93, -0.84 and -0.68 mV at fast, typical and slow, against about +0.5 mV in steps 2 and 4. With the delay they hold +0.48, +0.27 and +0.13 mV, and the gain part of step 3 falls at typical and slow. Why the delay moves step 3 alone was not traced. Slow, which step 3 set, falls from 0.163 to 0.153%, and step 1 now sets the row at every corner. Fast still misses the row by the op-amp's finite gain, as section 6 explains.
+The delay moves only step 3 by more than 0.1 mV in either conversion. In attempt 3 the errors of that step held an offset of -0.93, -0.84 and -0.68 mV at fast, typical and slow, against about +0.5 mV in steps 2 and 4. With the delay they hold +0.48, +0.27 and +0.13 mV, and the gain part of step 3 falls at typical and slow. Why the delay moves step 3 alone was not traced. Slow, which step 3 set, falls from 0.163 to 0.153%, and step 1 now sets the row at every corner. Fast still misses the row by the op-amp's finite gain, as section 7 explains.
 
 The planted fault still removes the Via4 under every strap landing. Only its hunk header moved by one line, to follow the added cell. The copy of the configuration cannot catch it, because its absolute layout key makes the fault's LVS read the clean GDS (faults group in a4_full2). Built from a patched copy of the script into /work/runs/layout4/gds/fault.gds, the fault fails LVS with 42 cap_cmim in the layout against 30 in the schematic (``signoff run --only lvs``, run folder /work/runs/layout4/fault_lvs).
 
-6 What remains
+6 Attempt 5, op-amp sizes
+-------------------------
+
+The third candidate for the op-amp's gain at fast (note on the op-amp swing gain at fast, section 2) was drawn into the stage. The op-amp tables take its sizes. These are m6, mc2 and m7 at 14 fingers, m6, the first-stage loads and their replicas at 1.25 um, and m7 and its replica at 1 um. The cascode resistor is drawn as Xrca and Xrcb in line at the end of the lower row, and the tap vcas1 joins them to the gates of mc1p, mc1n and mc1r. No other device is moved.
+
+The second stage is 6.3 um shorter in both rows, so everything from the hold switches to the bias moves left by that much. The longer loads, replicas and resistor lengthen the right end of the lower row by 11.6 um, and the stage grows to 1080.3 um wide. Without the gates of the first-stage cascodes, one of vcas's seven terminals lies in the upper row instead of one of ten, so its track no longer shares a level with the lower row's bias nets. vcas takes a level of its own (its place is taken by vcas1), and the channel grows by 0.9 um to a height of 223.0 um (levels compared in /work/runs/layout5/probe). The summing nodes, the outputs and the hold nodes keep their levels. Their extracted capacitance to every other net moves by at most 7 aF against a4_full2, apart from OUTP and OUTN, which lose 7.4 and 7.5 fF with the smaller second stage, and auxn, which gains 0.7 fF to VSS. OUTP to auxp and OUTN to auxn stay at 0.62 and 0.56 fF.
+
+DRC and LVS pass (run folder /work/runs/layout5/drclvs, 726 devices and 37 ports, and LVS again against the kept copy of the candidate's schematic in /work/runs/layout5/scratch_c_lvs), and layout/rule_check.py reports no violation of either rule. The planted fault applies with its hunk header one line lower, to follow the added resistor. Built from a patched copy of the script into /work/runs/layout5/gds/fault.gds, it fails LVS with 42 cap_cmim in the layout against 30 in the schematic and no difference in the other devices (run folder /work/runs/layout5/fault_c_lvs). The faults group of the whole run (run folder /work/runs/layout5/full) reports the fault caught, but that LVS read the clean GDS against the op-amp set back to its earlier sizes (4 rppd against 3), so it proves nothing.
+
+The extracted figures are from ``signoff run`` on the copy of the configuration, with -j 2 and the project's venv first on the path, run folder /work/runs/layout5/full. The signed step gain errors are given in the following table, with attempt 4 for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Attempt 4, steps 1 to 4 (%)
+     - Attempt 5, steps 1 to 4 (%)
+     - residue_gain, attempt 5 (%)
+   * - Fast
+     - -0.242, -0.136, -0.140, -0.113
+     - -0.211, -0.113, -0.122, -0.093
+     - 0.211
+   * - Typical
+     - -0.153, -0.055, -0.122, -0.087
+     - -0.152, -0.052, -0.121, -0.079
+     - 0.152
+   * - Slow
+     - -0.153, -0.066, -0.129, -0.094
+     - -0.175, -0.247, -0.127, -0.097
+     - 0.247
+
+Step 1 at fast improves by 0.031%, and fast still misses the row by 0.011%. Slow now misses it in step 2. There the error of the conversion with the negative residue grows from +1.06 to +2.43 mV, while that of the other conversion falls from +0.46 to +0.16 mV. The cause of this was not traced.
+
+The candidate was taken out of the schematic while this attempt was drawn, because it missed the supply current and the input offset (Op-amp swing gain at fast, section 3). Attempt 4 therefore remains the drawing kept. The script of attempt 5, its rebased fault and the copy of the schematic that its LVS ran against are kept in /work/runs/layout5/attempt5.
+
+7 What remains
 --------------
 
-The couplings left in attempts 3 and 4 account for -0.02 to -0.06% at fast, step by step, against the netlist without them. The rest of the 0.242% is the op-amp's finite gain at fast (64.6 dB against 66 dB, the open row opamp_gain) acting on the extracted transistors, and is largest in step 1, whose output swing is widest. Fast therefore needs more op-amp gain at that corner, which is a change to the circuit, not to the drawing.
+The couplings left in attempts 3 and 4 account for -0.02 to -0.06% at fast, step by step, against the netlist without them. The rest of the 0.242% is the op-amp's finite gain at fast (64.6 dB against 66 dB, the open row opamp_gain) acting on the extracted transistors, and is largest in step 1, whose output swing is widest. Fast therefore needs more op-amp gain at that corner, which is a change to the circuit, not to the drawing. Candidate C, at 66.3 dB in the schematic, still left the extraction 0.011% above the row at fast in attempt 5, so the gain alone does not reach it.
