@@ -88,7 +88,7 @@ The signed step gain errors at fast are -0.261, -0.150, -0.160 and -0.124%. With
 4 Attempt 3
 -----------
 
-The hold switches are drawn with their source and drain columns 2.4 um apart instead of 0.8 um, and turned round so that the output column comes first and the output track ends before the hold node's stubs rise. OUTP to auxp falls from 0.92 to 0.62 fF and OUTN to auxn from 0.81 to 0.56 fF. The signed step gain errors at fast are -0.242, -0.134, -0.144 and -0.108%. DRC and LVS pass (signoff run --only drc,lvs, run folder a3_drclvs), and layout/rule_check.py finds no violation of either rule. Attempt 3 is the drawing kept.
+The hold switches are drawn with their source and drain columns 2.4 um apart instead of 0.8 um, and turned round so that the output column comes first and the output track ends before the hold node's stubs rise. OUTP to auxp falls from 0.92 to 0.62 fF and OUTN to auxn from 0.81 to 0.56 fF. The signed step gain errors at fast are -0.242, -0.134, -0.144 and -0.108%. DRC and LVS pass (signoff run --only drc,lvs, run folder a3_drclvs), and layout/rule_check.py finds no violation of either rule. Attempt 3 was the drawing kept until attempt 4.
 
 5 Attempt 4, sampling-enable delay
 ----------------------------------
@@ -156,7 +156,7 @@ The extracted figures are from ``signoff run`` on the copy of the configuration,
 
 Step 1 at fast improves by 0.031%, and fast still misses the row by 0.011%. Slow now misses it in step 2. There the error of the conversion with the negative residue grows from +1.06 to +2.43 mV, while that of the other conversion falls from +0.46 to +0.16 mV. The cause of this was not traced.
 
-The candidate was taken out of the schematic while this attempt was drawn, because it missed the supply current and the input offset (Op-amp swing gain at fast, section 3). Attempt 4 therefore remains the drawing kept. The script of attempt 5, its rebased fault and the copy of the schematic that its LVS ran against are kept in /work/runs/layout5/attempt5.
+The candidate was taken out of the schematic while this attempt was drawn, because it missed the supply current and the input offset (note on the op-amp swing gain at fast, section 3). Attempt 4 therefore remains the drawing kept. The script of attempt 5, its rebased fault and the copy of the schematic that its LVS ran against are kept in /work/runs/layout5/attempt5.
 
 7 What remains
 --------------
