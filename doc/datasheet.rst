@@ -134,7 +134,7 @@ The following table gives the main figures over the three corners. The source co
      - 71.0 dB
      - 64.6 dB
      - 66 dB
-     - schematic, loop bench, CI run of commit 6f1398c (op-amp unchanged since)
+     - schematic, loop bench, clean-clone CI run of commit 51e187c
    * - Op-amp gain-bandwidth
      - 100.2 MHz
      - 73.9 MHz
@@ -167,7 +167,7 @@ The following table gives the main figures over the three corners. The source co
      - schematic, signoff sim offset --corner typical --samples 30
    * - SNDR, 240 kHz, -1 dBFS
      - 59.09 dB
-     - 59.54 dB
+     - 59.45 dB
      - 58.52 dB
      - 54 dB (57 dB stretch)
      - model, model bench at each corner (section 7)
@@ -275,11 +275,11 @@ The following table gives the model bench at each corner (signoff sim signoff/ro
      - Fast
    * - SNDR
      - 59.09 dB
-     - 59.54 dB
+     - 59.45 dB
      - 58.52 dB
    * - SINAD, full scale
      - 60.08 dB
-     - 60.54 dB
+     - 60.46 dB
      - 59.50 dB
    * - THD
      - -75.6 dB
@@ -287,28 +287,28 @@ The following table gives the model bench at each corner (signoff sim signoff/ro
      - -86.7 dB
    * - SFDR
      - 75.8 dB
-     - 74.4 dB
+     - 74.2 dB
      - 82.3 dB
    * - ENOB
      - 9.69
-     - 9.76
+     - 9.75
      - 9.59
    * - DNL, largest
      - 0.35 LSB
-     - 0.33 LSB
+     - 0.35 LSB
      - 0.26 LSB
    * - INL, largest
      - 0.41 LSB
-     - 0.38 LSB
+     - 0.41 LSB
      - 0.28 LSB
    * - Thermal noise at the input, estimate
      - 33.2 nV2
      - 23.8 nV2
      - 56.3 nV2
 
-The noise estimate exceeds the 30 nV2 that the noise budget allows at typical and fast, and noise sets the SNDR at every corner. At slow the block runs gave a loop gain of 61.3 dB, a settling time constant of 5.78 ns over the 62 ns left of the window, a reference error of -0.047%, a nulled offset of 0.018 mV and thresholds of -4.9, +8.8 and +1.0 mV. The slow and the typical and fast rows of this table come from runs made while the model was built, and the slow run was repeated with the same result (59.54 dB).
+The noise estimate exceeds the 30 nV2 that the noise budget allows at typical and fast, and noise sets the SNDR at every corner. At slow the block runs gave a loop gain of 61.3 dB, a settling time constant of 5.78 ns over the 62 ns left of the window, a reference error of +0.019%, a nulled offset of 0.023 mV and thresholds of -4.9, +8.8 and +1.0 mV. The slow column comes from the model bench in the clean-clone CI run of commit 51e187c, with the delayed sampling enable of the capacitor pairs. The typical and fast columns come from runs made while the model was built, before that change, and were not rerun.
 
-The following plots show the model at slow, on the parameters of that run (make datasheet-plots).
+The following plots show the model at slow, on the parameters of a run made before the delayed sampling enable (make datasheet-plots), and were not redrawn.
 
 .. image:: plots/spectrum.png
 

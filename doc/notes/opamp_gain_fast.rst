@@ -65,4 +65,4 @@ With candidate C the nulling bench reads a residual offset of 0.004 mV at fast (
 3. Outcome
 ----------
 
-The third candidate was put into the schematic and run on the benches that the candidate runs had left out (signoff sim signoff/ronta.toml loop nulling residue --corner typical,slow,fast -j 3, run folder /work/runs/lead/blocks_c4, and signoff sim signoff/ronta.toml offset --corner typical --samples 8 -j 3, run folder /work/runs/lead/offset8_c4, schematic). opamp_gain then read 66.26 dB at fast and residue_gain 0.108% at fast, but two rows that the present design meets were missed. The op-amp and CMFB supply current read 512.7 uA at fast against 400 uA, because the second stage at 14 fingers of 1.25 um carries 147 uA a side there, and the input offset over the eight CI samples spanned -1.235 to +0.799 mV against 0.977 mV, because the longer first-stage loads spread it. The candidate was therefore taken out, the op-amp is back at the sizes of the third attempt, and opamp_gain stays open with 64.6 dB at fast after four attempts. A fifth would have to trim the second-stage current at fast and keep the loads' mismatch, which needs a new balance of m6 against the loads that was not tried.
+The third candidate was put into the schematic and run on the benches that the candidate runs had left out (signoff sim signoff/ronta.toml loop nulling residue --corner typical,slow,fast -j 3, run folder /work/runs/lead/blocks_c4, and signoff sim signoff/ronta.toml offset --corner typical --samples 8 -j 3, run folder /work/runs/lead/offset8_c4, schematic). opamp_gain then read 66.26 dB at fast and residue_gain 0.108% at fast, but the input offset over the eight CI samples spanned -1.235 to +0.799 mV against 0.977 mV, because the longer first-stage loads spread it, where the present design gives -0.616 to +0.797 mV. The op-amp and CMFB supply current read 512.7 uA at fast in that run, but its row is judged at typical only, where the candidate drew 332 uA against 400 uA, so it was no reason to reject it. The stage drawn with the candidate (fifth attempt in the note on the residue gain of the drawn stage) still missed residue_gain on its extraction at fast (0.211%) and, in step 2, at slow (0.247%). The candidate was therefore taken out, the op-amp is back at the sizes of the third attempt, and opamp_gain stays open with 64.6 dB at fast after four attempts. A fifth would have to keep the first-stage loads' mismatch while it gains the 1.7 dB, which was not tried.

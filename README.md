@@ -45,13 +45,14 @@ The table below gives the state of the transistor build and of the fourth drawn 
 | Upper / lower threshold, no mismatch, slow | -4.2 / +8.5 mV | +-80 mV | sub_adc | schematic |
 | Capacitor pair output switch Ron, slow 85 C | 500 ohm | 1 kohm | switch | schematic |
 | Input offset over mismatch, 30 samples, mean and 3 sigma | -1.044 to +0.974 mV, missed | 0.977 mV | offset | schematic, sim (make offset-seeds) |
+| Input offset over mismatch, the 8 samples of CI, mean and 3 sigma | -0.616 to +0.797 mV | 0.977 mV | offset | schematic |
 | Layout area of the residue stage | 0.239 mm2 (1075.0 x 222.1 um) | | layout | drawn |
-| SNDR, 240 kHz, -1 dBFS, slow (stretch 57 dB) | 59.54 dB | 54 dB | model | model, on the schematic's block runs |
+| SNDR, 240 kHz, -1 dBFS, slow (stretch 57 dB) | 59.45 dB | 54 dB | model | model, on the schematic's block runs |
 | Model code against transistor code, eight DC inputs at typical | 1 LSB | 2 LSB | agreement | model and schematic, sim |
 | Control logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | logic | RTL |
 | Routed control logic: violations, setup and hold slack at slow and fast | 0, 42.19 ns, 0.136 ns | 0, 0, 0 | flow | routed layout |
 
-The rows without a sim mark are from the clean-clone .ci/run of commit 6f1398c, whose blocks those rows judge are unchanged since. That run took 221 CPU-minutes of user time and 34 minutes on 8 cores, against the 180 CPU-minutes of the run-time plan. The extraction of the residue stage nearly doubles a whole-IP run (one .ci/run with its layout key in signoff/ronta.toml took 268.9 CPU-minutes of simulation in ronta alone), so signoff/ronta.toml simulates the schematic of the residue stage. signoff/pending lists every row that is not met and every part not built yet. The results of the longer runs outside CI are in the documents Ronta runs outside CI and Ronta block benches at the crossings.
+The rows without a sim mark are from the clean-clone .ci/run of commit 51e187c, with an empty HOME on 8 cores, which ended in SIGNOFF OPEN for both configurations (ronta: 52 of 53 rows met, opamp_gain open, all five planted faults caught; residue_stage: residue_gain at fast and the two rule rows open, its planted fault caught). The same run met every sim-marked row again on the schematic. It took 2130 s and 206.8 CPU-minutes of user time, against the 180 CPU-minutes of the run-time plan, and signoff/cpu_time.py printed 189.6 CPU-minutes of simulation for ronta, of which the 24 adc runs took 94.5, the three wake runs 29.3 and the eight agreement runs 3.1, since these reuse the adc conversions. Later commits change documents only. The extraction of the residue stage nearly doubles a whole-IP run (one .ci/run with its layout key in signoff/ronta.toml took 268.9 CPU-minutes of simulation in ronta alone), so signoff/ronta.toml simulates the schematic of the residue stage. signoff/pending lists every row that is not met and every part not built yet. The results of the longer runs outside CI are in the documents Ronta runs outside CI and Ronta block benches at the crossings.
 
 ## Set-up
 
