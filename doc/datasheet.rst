@@ -204,7 +204,7 @@ A conversion takes 12 clock cycles, numbered from the first residue step, and a 
 
 PD first turns on the header of the control logic, whose rail is up within a few nanoseconds, and then passes a two-flop synchronizer. The sequencer's reset state is the first tracking cycle, so the first DVALID comes at most 11.5 cycles after release. The logic bench releases PD 1 ns before and after every clock edge and in the middle of each phase, and its longest release to DVALID was 1915.7 ns. The wake stretch of 1 us is out of reach of this sequence, because the synchronizer, one cycle of tracking and the five and a half cycles from the first residue to DVALID already take 1.42 us.
 
-The following plot shows the wake bench at typical on the schematic (signoff sim signoff/ronta.toml wake --corner typical -j 1): PD released 1 ns before a clock edge after a settled sleep, and again 1 ns after an edge after a short sleep, with the input stepped between the ends of full scale 10 ns before each release. That run read 1.917 us to the first code and 2.4 mV of common-mode error at the first residue.
+The following plot shows the wake bench at typical on the schematic (signoff sim signoff/ronta.toml wake --corner typical -j 1): PD released 1 ns before a clock edge after a settled sleep, and again 1 ns after an edge after a short sleep, with the input stepped between the ends of full scale 10 ns before each release. That run, made by make datasheet-plots on this build, read 1.919 us to the first code and 2.9 mV of common-mode error at the first residue.
 
 .. image:: plots/wake.png
 
@@ -308,7 +308,7 @@ The following table gives the model bench at each corner (signoff sim signoff/ro
 
 The noise estimate exceeds the 30 nV2 that the noise budget allows at typical and fast, and noise sets the SNDR at every corner. At slow the block runs gave a loop gain of 61.3 dB, a settling time constant of 5.78 ns over the 62 ns left of the window, a reference error of +0.019%, a nulled offset of 0.023 mV and thresholds of -4.9, +8.8 and +1.0 mV. The slow column comes from the model bench in the clean-clone CI run of commit 51e187c, with the delayed sampling enable of the capacitor pairs. The typical and fast columns come from runs made while the model was built, before that change, and were not rerun.
 
-The following plots show the model at slow, on the parameters of a run made before the delayed sampling enable (make datasheet-plots), and were not redrawn.
+The following plots show the model at slow, on the parameters of the model bench run that make datasheet-plots makes on this build (59.45 dB, schematic block runs).
 
 .. image:: plots/spectrum.png
 
