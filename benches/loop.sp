@@ -7,6 +7,8 @@ Ronta residue stage loop-gain testbench
 .include ../circuits/cmfb.sp
 .include ../circuits/bias.sp
 
+* VCMI is read from the bias block at this corner before the analyses; the
+* value here only seeds that first operating point.
 .param vcmi = 0.25
 
 * The two configurations in one matrix need more Newton steps than the default.
@@ -226,6 +228,15 @@ Xwonn     outnn    0        cparasitic c=60f
 .control
 set fstart = 1k
 set fstop  = 2g
+
+* ------------------------------------------------------------------------------
+* VCMI from the bias block
+* ------------------------------------------------------------------------------
+op
+let vcmi_bias = v(biasvcmia)
+echo "vcmi_v = $&vcmi_bias"
+alterparam vcmi = $&vcmi_bias
+reset
 
 * ------------------------------------------------------------------------------
 * Operating point

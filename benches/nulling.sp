@@ -7,7 +7,6 @@ Ronta op-amp offset nulling testbench
 .include ../circuits/cmfb.sp
 .include ../circuits/bias.sp
 
-.param vcmi   = 0.25
 .param period = 166.67n
 .param gap    = 8n
 
@@ -19,7 +18,7 @@ Vdd      vdd      0        {vdd}
 Vsup     vdd      vdda     0
 Xbias    0        ib       biasvcmi vdd   0     bias    ; the op-amp's current at this corner
 
-Vcmi     cmi_s    0        {vcmi}
+Ecmi     cmi_s    0        biasvcmi 0  1                     ; VCMI as the bias block gives it
 Rcmi     cmi_s    vcmi     2k
 Ccmi     vcmi     0        5p
 Vocm     ocm_s    0        {vcm}

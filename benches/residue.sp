@@ -17,8 +17,9 @@ Ronta residue stage, gain error of full-scale steps
 * Looser tolerances than the project's default, and KLU, keep this run within
 * its CPU budget; 10 uV and 0.05% stay far below the 0.1 mV that its rows
 * resolve. The 1 Tohm shunt gives the idle pair's floating plates a DC path,
-* and 100 iterations a timepoint let the regenerating flops converge.
-.option reltol=5e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12 itl4=100 klu
+* and 500 iterations a timepoint let the regenerating flops converge, and the
+* references when a faulty DAC shorts them at fast.
+.option reltol=5e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12 itl4=500 klu
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias

@@ -1,5 +1,5 @@
 * ==============================================================================
-* bias.sp  Beta-multiplier bias with start-up and VCMI replica
+* bias.sp  Beta-multiplier bias with start-up, VCMI reference and headroom replica
 * ==============================================================================
 
 .subckt bias PD IBOP VCMI VDD VSS
@@ -11,7 +11,7 @@
 Xpd_inv       PDB     PD      VDD     VSS     sg13g2_inv_1
 Xpd_gate_p    pgate   PDB     VDD     VDD     sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u  ps=2.58u  ; pulls mirror gate to VDD
 Xpd_gate_n    ngate   PD      VSS     VSS     sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u  ps=2.58u  ; pulls NMOS gate to VSS
-Xpd_ref       ref     PD      VSS     VSS     sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u  ps=2.58u
+Xpd_limit     limit   PD      VSS     VSS     sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u  ps=2.58u  ; parks the replica chain, which has no other path off
 Xpd_vcmi      VCMI    PD      VSS     VSS     sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u  ; parks VCMI at VSS
 
 * ------------------------------------------------------------------------------
@@ -45,16 +45,30 @@ Xout_b        IBOP    pgate   VDD     VDD     sg13_lv_pmos w=8u   l=1u    ng=2 a
 * Headroom replica
 * ------------------------------------------------------------------------------
 * The tail copy is 1.25 units against a one-unit sink, so it sits in triode at
-* 80% of its saturated current, where mismatch moves its VDS least. The first
-* resistor adds the rest of the 0.15 V that the tail needs, and limit shows the
-* op-amp headroom limit. The margin below it scales with the bias current, which
-* is lowest at the slow corner, so VCMI stays near 0.25 V at every corner.
+* 80% of its saturated current, where mismatch moves its VDS least. The
+* resistor adds the rest of the 0.15 V that the tail needs, and limit shows
+* the op-amp headroom limit that VCMI must stay 30 mV below.
 
 Xrep_tail     triode  pgate   VDD     VDD     sg13_lv_pmos w=10u  l=1u    ng=2 ad=2.9p   as=2.9p   pd=21.2u  ps=21.2u  ; 1.25 units
 Xrep_vds      triode  tail    VSS     rppd    w=1u    l=54u   b=0                                                    ; 70 mV at 5 uA
-Xrep_input    limit   limit   tail    tail    sg13_lv_pmos w=1u   l=0.5u  ng=1 ad=0.29p  as=0.29p  pd=2.58u  ps=2.58u  ; op-amp input density, 5 uA/um, body at source
-Xrep_margin   limit   ref     VSS     rppd    w=1u    l=40u   b=3                                                    ; 0.13 V at slow, 0.2 V at typical
-Xrep_sink     ref     ngate   VSS     VSS     sg13_lv_nmos w=4u   l=1u    ng=1 ad=1.16p  as=1.16p  pd=8.58u  ps=8.58u  ; one NMOS unit
+Xrep_input    limit   limit   tail    tail    sg13_lv_pmos w=4.5u l=0.35u ng=1 ad=1.31p  as=1.31p  pd=9.58u  ps=9.58u  ; one op-amp input finger at 1.1 uA/um, body at source
+Xrep_sink     limit   ngate   VSS     VSS     sg13_lv_nmos w=4u   l=1u    ng=1 ad=1.16p  as=1.16p  pd=8.58u  ps=8.58u  ; one NMOS unit
+
+* ------------------------------------------------------------------------------
+* VCMI reference
+* ------------------------------------------------------------------------------
+* ref is 0.38 of an NMOS VGS, which falls with temperature, plus one unit
+* through the divider's 37.9 kOhm, which is the core's PTAT drop times 2.7.
+* It does not follow VDD: 0.27 V at slow and cold, where the VCMI window
+* holds it, 0.32 V at typical, 0.34 V at 1.08 V and 85 C, where the op-amp's
+* gain needs the input pair's VSD, and 0.37 V at fast. The replica's limit
+* stays at least 70 mV above it at every crossing of the ranges.
+
+Xvr_diode_src vgs     pgate   VDD     VDD     sg13_lv_pmos w=8u   l=1u    ng=2 ad=2.32p  as=2.32p  pd=17.2u  ps=17.2u  ; one unit into the diode
+Xvr_diode     vgs     vgs     VSS     VSS     sg13_lv_nmos w=4u   l=1u    ng=1 ad=1.16p  as=1.16p  pd=8.58u  ps=8.58u  ; as the core diode, so vgs is ngate
+Xvr_ptat_src  ref     pgate   VDD     VDD     sg13_lv_pmos w=8u   l=1u    ng=2 ad=2.32p  as=2.32p  pd=17.2u  ps=17.2u  ; one unit into the divider
+Xvr_top       vgs     ref     VSS     rppd    w=1u    l=397u  b=0                                                    ; 99.8 kOhm
+Xvr_bottom    ref     VSS     VSS     rppd    w=1u    l=243u  b=0                                                    ; 61.1 kOhm, VGS fraction 0.38
 
 * ------------------------------------------------------------------------------
 * VCMI buffer

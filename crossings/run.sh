@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==============================================================================
-# run.sh  Block benches at the crossings of the ranges
+# run.sh  Block benches and the extracted residue stage at the crossings
 # ==============================================================================
 set -u
 cd "$(dirname "$0")/.."
@@ -23,3 +23,10 @@ fast_cold_high  --corner fast --at temp=-40
 slow_bcs        --corner slow_bcs
 fast_wcs        --corner fast_wcs
 CASES
+
+# The residue stage's extracted step at every crossing and corner of its
+# crossings configuration
+echo "signoff sim crossings/residue_stage.toml residue" > build/crossings/residue_stage.command
+signoff sim crossings/residue_stage.toml residue --out build/crossings/residue_stage \
+  > build/crossings/residue_stage.log 2>&1
+echo "residue_stage: exit $?"

@@ -6,7 +6,7 @@ Ronta 10-bit 500 kS/s cyclic ADC
 
 Ronta is a 10-bit, 500 kS/s cyclic ADC IP for IHP SG13G2 with sg13_lv devices. It is made for a duty-cycled image-sensor housekeeping chip that reads column references and thermal diodes in short bursts, so its wake-up time and sleep current matter as much as its accuracy. It converts a 1.0 Vpp differential input around 0.6 V from a 6 MHz clock.
 
-One 1.5-bit residue stage with Cs = Cf = 500 fF per side is reused for all nine residue steps. Two capacitor pairs take turns, one amplifying its residue with gain 2 while the other samples it, so every clock phase is one residue step. Two StrongARM comparators with thresholds at +125 mV and -125 mV give each step its digit, and a sign decision on the ninth residue gives the tenth bit. The op-amp is a two-stage Miller design with switched-capacitor CMFB. Its input common mode (VCMI, about 0.25 V) is set apart from the signal's to keep the PMOS input pair saturated at 1.08 V, slow and cold, and an auxiliary nulling pair removes the op-amp offset while the input is tracked. The control logic counts phases, registers the digits and forms the code with redundant-sign correction. In power-down its supply is cut by a header and its outputs are held.
+One 1.5-bit residue stage with Cs = Cf = 500 fF per side is reused for all nine residue steps. Two capacitor pairs take turns, one amplifying its residue with gain 2 while the other samples it, so every clock phase is one residue step. Two StrongARM comparators with thresholds at +125 mV and -125 mV give each step its digit, and a sign decision on the ninth residue gives the tenth bit. The op-amp is a two-stage Miller design with switched-capacitor CMFB. Its input common mode (VCMI, 0.27 V at slow and cold rising to 0.37 V hot, from a reference that does not follow VDD) is set apart from the signal's to keep the PMOS input pair saturated at 1.08 V, slow and cold, and an auxiliary nulling pair removes the op-amp offset while the input is tracked. The control logic counts phases, registers the digits and forms the code with redundant-sign correction. In power-down its supply is cut by a header and its outputs are held.
 
 ::
 

@@ -154,3 +154,8 @@ The plan was reviewed before design work by reviewers who had the requirements a
      - blocks the CI aim
      - xtrtol=7, the first conversion judged, each bench simulated only to its last judged instant, and a shorter residue bench.
      - signoff/cpu_time.py prints the CPU time of every bench and the total in CI.
+   * - R4-1
+     - Extracted residue step missed 0.2% at 1.08 V, 85 C; VCMI fell to 0.14 V.
+     - blocks a row
+     - VCMI from a VDD-independent reference; replica at the op-amp's input density.
+     - extracted residue bench at the crossings.

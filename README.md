@@ -1,6 +1,6 @@
 # Ronta
 
-Ronta is a 10-bit, 500 kS/s cyclic ADC IP for IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 85 C), made for a duty-cycled image-sensor housekeeping chip that reads column references and thermal diodes in short bursts, so its wake-up time and sleep current matter as much as its accuracy. It converts a 1.0 Vpp differential input around 0.6 V from a 6 MHz clock, with one 1.5-bit residue stage (Cs = Cf) reused for all nine residue steps: two capacitor pairs take turns, one amplifying its residue while the other samples it. The op-amp's input common mode (VCMI, about 0.25 V) is set apart from the signal's to keep its PMOS input pair in saturation at 1.08 V, slow and cold, and an auxiliary nulling pair removes the offset that this otherwise doubles at the input.
+Ronta is a 10-bit, 500 kS/s cyclic ADC IP for IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 85 C), made for a duty-cycled image-sensor housekeeping chip that reads column references and thermal diodes in short bursts, so its wake-up time and sleep current matter as much as its accuracy. It converts a 1.0 Vpp differential input around 0.6 V from a 6 MHz clock, with one 1.5-bit residue stage (Cs = Cf) reused for all nine residue steps: two capacitor pairs take turns, one amplifying its residue while the other samples it. The op-amp's input common mode (VCMI, 0.27 V at slow and cold rising to 0.37 V hot, from a reference that does not follow VDD) is set apart from the signal's to keep its PMOS input pair in saturation at 1.08 V, slow and cold, and an auxiliary nulling pair removes the offset that this otherwise doubles at the input.
 
 ```
           VREFP VREFN                          CLK          PD
@@ -73,7 +73,7 @@ Both need ngspice 45 with d_cosim and Icarus Verilog 13 (ivlng), Yosys with read
 | circuits/ | one SPICE subcircuit per block, and the top level ronta.sp |
 | benches/ | ngspice benches and the DOUT reader |
 | layout/ | gdstk script of the residue stage and the own LU.b and wide-metal rule check |
-| crossings/ | configuration, script and report of the block benches at the crossings of the ranges |
+| crossings/ | configurations, script and report of the block benches and the extracted residue stage at the crossings of the ranges |
 | rtl/ | control logic in SystemVerilog, its d_cosim wrapper and synthesis |
 | model/ | error budget |
 | sizing/ | gm/ID, switch Ron and comparator delay sweeps, with their tables |
