@@ -84,7 +84,7 @@ def stage_section(folder, number, titles):
         if where not in titles:
             raise ValueError(f"{STAGE}: corner {where!r} is not in the configuration")
         status = "met" if judge(limit, value) else "missed"
-        text += [f"   * - {where}", f"     - {titles[where]}", f"     - {value:.3f} {unit}",
+        text += [f"   * - {where}", f"     - {titles[where]}", f"     - {value:.4g} {unit}",
                  f"     - {status}, {netlist}"]
     return text + [""]
 

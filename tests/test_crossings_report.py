@@ -116,9 +116,9 @@ class StageSection(unittest.TestCase):
         titles = {"tt_low_hot": "tt, 1.08 V, 85 C, typical passives",
                   "ss_low_hot": "ss, 1.08 V, 85 C, wcs passives"}
         text = "\n".join(report.stage_section(self.folder(VALUES), 7, titles))
-        self.assertIn("   * - tt_low_hot\n     - tt, 1.08 V, 85 C, typical passives\n     - 0.206 %\n"
+        self.assertIn("   * - tt_low_hot\n     - tt, 1.08 V, 85 C, typical passives\n     - 0.2056 %\n"
                       "     - missed, layout", text)
-        self.assertIn("   * - ss_low_hot\n     - ss, 1.08 V, 85 C, wcs passives\n     - 0.191 %\n"
+        self.assertIn("   * - ss_low_hot\n     - ss, 1.08 V, 85 C, wcs passives\n     - 0.1912 %\n"
                       "     - met, layout", text)
 
     def test_unknown_corner_fails(self):

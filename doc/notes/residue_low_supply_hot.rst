@@ -13,7 +13,7 @@ The replica could not show that headroom. Its input device was 1 um wide at one 
 2 Change
 --------
 
-The replica's input device is one op-amp input finger (4.5 um by 0.35 um at one unit, 1.1 uA/um), and its limit is now 0.41 to 0.44 V at 1.08 V and 85 C and 0.436 V at slow (vcmi2/r1). VCMI comes from a reference of its own: a fraction of an NMOS VGS, which falls with temperature, plus one bias unit through a resistor divider, which adds the beta multiplier's PTAT drop times a resistor ratio. It no longer follows VDD. The loop and nulling benches take VCMI from the bias block at the corner being judged instead of a fixed 0.25 V. The replica chain, which the margin resistor no longer ties to a pulled-down node, gets its own power-down pull-down: without it the chain floated in power-down, and the residue bench with the planted DAC fault found no operating point at slow.
+The replica's input device is one op-amp input finger (4.5 um by 0.35 um at one unit, 1.1 uA/um), and its limit is now 0.41 to 0.44 V at 1.08 V and 85 C and 0.436 V at slow (vcmi2/r1). VCMI comes from a reference of its own: a fraction of an NMOS VGS, which falls with temperature, plus one bias unit through a resistor divider, which adds the beta multiplier's PTAT drop times a resistor ratio. It no longer follows VDD. The loop and nulling benches take VCMI from the bias block at the corner being judged instead of a fixed 0.25 V. The replica chain, which the margin resistor no longer ties to a pulled-down node, gets its own power-down pull-down: without it the chain floated in power-down, and the residue bench with the planted DAC fault found no operating point at slow. With the pull-down, that faulty bench stopped at fast with timestep too small where the fault shorts the references (1.355 us); the residue bench now allows 500 Newton iterations a timepoint instead of 100, which runs it through (11.7% at fast, 34.2% at typical, 48.2% at slow, run folders fstop/itl and faultcopy_out) and leaves the extracted figures of the stage unchanged to the last digit (res_itl).
 
 With VCMI at 0.32 V at typical instead of 0.25 V, the input offset of the eight CI samples moved from -0.616 to +0.797 mV to -0.810 to +0.945 mV (whole-IP sign-off of attempt 2), and that of the 30 samples of make offset-seeds from -1.044 to +0.974 mV to -0.949 to +1.186 mV (run folder offset30_a2_out); the row is judged on the eight and the 30 stay listed in signoff/pending. The op-amp's swing gain at fast rose from 64.6 to 67.3 dB on the loop bench, so opamp_gain is met at every corner.
 
