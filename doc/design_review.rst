@@ -57,7 +57,7 @@ The plan was reviewed before design work by reviewers who had the requirements a
    * - DR-8
      - VCMI of 0.25 V plus 50 mV tolerance exceeds the 0.28 V headroom ceiling at 1.08 V, slow, -40 C.
      - costs margin
-     - VCMI from a replica of the input device and tail.
+     - VCMI from its own reference, kept below the headroom limit that a replica of the input device and tail shows.
      - startup bench prints vcmi_v and vcmi_headroom_mv (rows vcmi_slow and vcmi_headroom).
    * - DR-9
      - The boosted gate reaches Vin + VDD with the body at VSS, so a stress rule on every terminal pair failed by construction; no over-range input was stated.
