@@ -100,7 +100,7 @@ Every bench drives VINP and VINN through 5 kohm per side, the references through
 4 Electrical characteristics
 ----------------------------
 
-The following table gives the main figures over the three corners. The source column says whether a figure comes from the model, the schematic or the extracted layout. Whole-IP figures come from signoff sim runs of the schematic configuration that is kept (signoff/ronta.toml), named in the source column, with the run folders given in the design notes on the header on the control logic and on the whole-IP stops. The extracted figures come from the residue stage's own configuration (signoff/residue_stage.toml) on the fourth drawing. Section 9 lists the rows still missed.
+The following table gives the main figures over the three corners. The source column says whether a figure comes from the model, the schematic or the extracted layout. Whole-IP and block figures come from the schematic configuration (signoff/ronta.toml) and the extracted figures from the residue stage's own configuration (signoff/residue_stage.toml) on the fourth drawing, both in the CI run named in the source column unless another run is named. The extracted residue step at the crossings of the supply and temperature ranges is in the document Ronta block benches at the crossings. Section 9 lists the rows still missed.
 
 .. list-table::
    :header-rows: 1
@@ -116,35 +116,41 @@ The following table gives the main figures over the three corners. The source co
      - 1 LSB
      - 1 LSB
      - 4 LSB
-     - schematic, signoff sim adc at each corner
+     - schematic, adc bench, clean-clone CI run of commit 4987920
    * - Residue step gain error, 70 ns
-     - 0.153%
-     - 0.153%
-     - 0.242%
+     - 0.149%
+     - 0.156%
+     - 0.1996%
      - 0.2%
-     - extracted, signoff run on the residue stage's configuration
+     - extracted, signoff run on the residue stage's configuration, clean-clone CI run of commit 4987920
    * - Residue step gain error, 70 ns
-     - 0.047%
-     - 0.020%
-     - 0.130%
+     - 0.036%
+     - 0.018%
+     - 0.102%
      - 0.2%
-     - schematic, signoff sim residue at each corner
-   * - Op-amp gain with the residue load
-     - 70.3 dB
-     - 71.0 dB
-     - 64.6 dB
+     - schematic, residue bench, the same run
+   * - VCMI as the top plates sample it
+     - 0.319 V
+     - 0.274 V
+     - 0.374 V
+     - 0.22 to 0.28 V at slow
+     - schematic, startup bench, the same run
+   * - Op-amp gain with the residue load, at the bias block's VCMI
+     - 72.0 dB
+     - 71.6 dB
+     - 67.3 dB
      - 66 dB
-     - schematic, loop bench, clean-clone CI run of commit 51e187c
+     - schematic, loop bench, the same run
    * - Op-amp gain-bandwidth
-     - 100.2 MHz
-     - 73.9 MHz
-     - 131.6 MHz
+     - 100.5 MHz
+     - 73.8 MHz
+     - 133.4 MHz
      - 70 MHz
      - schematic, loop bench, the same run
    * - Differential loop phase margin
      - 75.9 deg
-     - 71.0 deg
-     - 73.9 deg
+     - 71.1 deg
+     - 73.5 deg
      - 60 deg
      - schematic, loop bench, the same run
    * - Upper / lower threshold error, no mismatch
@@ -158,9 +164,9 @@ The following table gives the main figures over the three corners. The source co
      -
      -
      - +-80 mV
-     - schematic, signoff sim sub_adc --corner typical --samples 30
+     - schematic, sub_adc bench over the 30 samples of CI, clean-clone CI run of commit 4987920
    * - Input offset, mean and 3 sigma of 30 samples
-     - -1.044 to +0.974 mV
+     - -0.949 to +1.186 mV
      -
      -
      - 0.977 mV
@@ -176,7 +182,7 @@ The following table gives the main figures over the three corners. The source co
      -
      -
      - 2 LSB
-     - model and schematic, signoff sim adc agreement --corner typical
+     - model and schematic, agreement bench, clean-clone CI run of commit 4987920
 
 5 Timing
 --------
@@ -197,14 +203,14 @@ A conversion takes 12 clock cycles, numbered from the first residue step, and a 
      - logic bench
    * - DOUT stable before DVALID rises
      - 83.3 ns (40 ns required)
-     - schematic, signoff sim adc at each corner
+     - schematic, adc bench at each corner, clean-clone CI run of commit 4987920
    * - PD release to the first valid code
      - 1.919 us at slow and typical, 1.917 us at fast (2.0 us limit, 1 us stretch)
-     - schematic, signoff sim wake at each corner
+     - schematic, wake bench at each corner, clean-clone CI run of commit 4987920
 
 PD first turns on the header of the control logic, whose rail is up within a few nanoseconds, and then passes a two-flop synchronizer. The sequencer's reset state is the first tracking cycle, so the first DVALID comes at most 11.5 cycles after release. The logic bench releases PD 1 ns before and after every clock edge and in the middle of each phase, and its longest release to DVALID was 1915.7 ns. The wake stretch of 1 us is out of reach of this sequence, because the synchronizer, one cycle of tracking and the five and a half cycles from the first residue to DVALID already take 1.42 us.
 
-The following plot shows the wake bench at typical on the schematic (signoff sim signoff/ronta.toml wake --corner typical -j 1): PD released 1 ns before a clock edge after a settled sleep, and again 1 ns after an edge after a short sleep, with the input stepped between the ends of full scale 10 ns before each release. That run, made by make datasheet-plots on this build, read 1.919 us to the first code and 2.9 mV of common-mode error at the first residue.
+The following plot shows the wake bench at typical on the schematic (signoff sim signoff/ronta.toml wake --corner typical -j 1): PD released 1 ns before a clock edge after a settled sleep, and again 1 ns after an edge after a short sleep, with the input stepped between the ends of full scale 10 ns before each release. That run, made by make datasheet-plots on this build, read 1.919 us to the first code and 4.1 mV of common-mode error at the first residue.
 
 .. image:: plots/wake.png
 
@@ -223,15 +229,15 @@ The following table gives the supply current and power. Active power is averaged
      - Limit
      - Source, run
    * - Active power at 500 kS/s, 1.2 V, 27 C, -12 mV input
-     - 0.530 mW
+     - 0.539 mW
      - 1.8 mW
-     - schematic, signoff sim adc --corner typical
+     - schematic, adc bench at typical, clean-clone CI run of commit 4987920
    * - Power-down current, clock stopped low, fast 85 C
-     - 1.541 uA
+     - 1.544 uA
      - 3 uA
-     - schematic with the routed logic, signoff sim sleep --corner fast
+     - schematic with the routed logic, sleep bench at fast, the same run
    * - Power-down current, clock stopped high, fast 85 C
-     - 1.531 uA
+     - 1.533 uA
      - 3 uA
      - schematic with the routed logic, the same run
 
@@ -243,11 +249,11 @@ In power-down the control logic runs from a rail that a sg13_hv_pmos header (500
    * - Block
      - Current
    * - residue stage
-     - 0.556 uA
+     - 0.582 uA
    * - phase generator
      - 0.452 uA
    * - bias
-     - 0.244 uA
+     - 0.247 uA
    * - control logic on its cut rail, header and isolation gates
      - 0.117 uA
    * - bootstrap switches, both
@@ -274,41 +280,41 @@ The following table gives the model bench at each corner (signoff sim signoff/ro
      - Slow
      - Fast
    * - SNDR
-     - 59.09 dB
-     - 59.45 dB
-     - 58.52 dB
+     - 59.03 dB
+     - 59.44 dB
+     - 58.40 dB
    * - SINAD, full scale
-     - 60.08 dB
-     - 60.46 dB
-     - 59.50 dB
+     - 60.03 dB
+     - 60.44 dB
+     - 59.41 dB
    * - THD
-     - -75.6 dB
-     - -74.0 dB
-     - -86.7 dB
+     - -74.2 dB
+     - -73.8 dB
+     - -76.3 dB
    * - SFDR
-     - 75.8 dB
-     - 74.2 dB
-     - 82.3 dB
+     - 74.4 dB
+     - 74.0 dB
+     - 76.4 dB
    * - ENOB
-     - 9.69
+     - 9.68
      - 9.75
-     - 9.59
+     - 9.58
    * - DNL, largest
+     - 0.38 LSB
      - 0.35 LSB
-     - 0.35 LSB
-     - 0.26 LSB
+     - 0.31 LSB
    * - INL, largest
+     - 0.44 LSB
      - 0.41 LSB
-     - 0.41 LSB
-     - 0.28 LSB
+     - 0.37 LSB
    * - Thermal noise at the input, estimate
      - 33.2 nV2
      - 23.8 nV2
      - 56.3 nV2
 
-The noise estimate exceeds the 30 nV2 that the noise budget allows at typical and fast, and noise sets the SNDR at every corner. At slow the block runs gave a loop gain of 61.3 dB, a settling time constant of 5.78 ns over the 62 ns left of the window, a reference error of +0.019%, a nulled offset of 0.023 mV and thresholds of -4.9, +8.8 and +1.0 mV. The slow column comes from the model bench in the clean-clone CI run of commit 51e187c, with the delayed sampling enable of the capacitor pairs. The typical and fast columns come from runs made while the model was built, before that change, and were not rerun.
+The noise estimate exceeds the 30 nV2 that the noise budget allows at typical and fast, and noise sets the SNDR at every corner. At slow the block runs gave a loop gain of 61.3 dB, a settling time constant of 5.78 ns over the 62 ns left of the window, a reference error of +0.018%, a nulled offset of 0.022 mV and thresholds of -4.9, +8.8 and +1.0 mV. The slow column comes from the model bench run of make datasheet-plots on this build, and the typical and fast columns from signoff sim signoff/ronta.toml model --corner typical,fast -j 2 on the same build, both with the VCMI reference of the bias block.
 
-The following plots show the model at slow, on the parameters of the model bench run that make datasheet-plots makes on this build (59.45 dB, schematic block runs).
+The following plots show the model at slow, on the parameters of the model bench run that make datasheet-plots makes on this build (59.44 dB, schematic block runs).
 
 .. image:: plots/spectrum.png
 
@@ -324,4 +330,4 @@ The residue stage (op-amp, CMFB, both capacitor pairs, their switches and the ou
 9 Rows still open
 -----------------
 
-signoff/pending lists every row and part not met, with its best figure and reason. The rows missed at this build are residue_gain at fast on the extracted stage (0.242%), opamp_gain at fast (64.6 dB), the input offset over 30 samples, and the wake stretch. The whole-IP rows simulate the schematic of the residue stage, because its extraction nearly doubles each whole-IP run and the CI job would leave its CPU budget.
+signoff/pending lists every row and part not met, with its best figure and reason. The rows missed at this build are the input offset over 30 samples and the wake stretch. At the crossings of the supply and temperature ranges, residue_gain is also missed at 1.08 V and 85 C on the extracted stage, 0.206% with tt and 0.259% with ff transistors, and opamp_gain (64.3 dB) at ff, 1.08 V, 85 C, on the schematic. The whole-IP rows simulate the schematic of the residue stage, because its extraction nearly doubles each whole-IP run and the CI job would leave its CPU budget.

@@ -27,32 +27,34 @@ VINN --+--[switches ]--+-->| residue stage               |    |
 
 ## Results
 
-The table below gives the state of the transistor build and of the fourth drawn residue stage. Every figure comes from a simulation with junction areas and is named by its bench. The whole-IP rows simulate the schematic of the residue stage, which carries no estimated wire loads because LVS refuses ideal elements. Figures marked extracted come from `signoff run signoff/residue_stage.toml`, on the capacitance extracted from the layout that layout/residue_stage.py draws. Where a row is judged at every corner, the worst of typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) is given with its corner. Figures marked sim come from `signoff sim signoff/ronta.toml BENCH --corner CORNER` runs of this build, named in the design notes, and the others from the CI run given below the table.
+The table below gives the state of the transistor build and of the fourth drawn residue stage. Every figure comes from a simulation with junction areas and is named by its bench. The whole-IP rows simulate the schematic of the residue stage, which carries no estimated wire loads because LVS refuses ideal elements. Figures marked extracted come from `signoff run signoff/residue_stage.toml`, on the capacitance extracted from the layout that layout/residue_stage.py draws. Where a row is judged at every corner, the worst of typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) is given with its corner. Every figure without a run named beside it comes from the CI run given below the table.
 
 | Figure | Value | Limit | Bench | Source |
 |---|---|---|---|---|
-| DC inputs, largest code error of eight, first conversion after release | 1 LSB at every corner | 4 LSB | adc | schematic, sim |
-| Active power at 500 kS/s, typical, -12 mV | 0.530 mW | 1.8 mW | adc | schematic, sim |
-| Power-down current, clock stopped low or high, fast 85 C, routed logic behind its header | 1.541 uA | 3 uA | sleep | schematic, sim |
-| Release to first valid code | 1.919 us at slow and typical | 2.0 us | wake | schematic, sim |
-| Output common-mode error at R1 after release | 9.7 mV at slow | 20 mV | wake | schematic, sim |
-| Residue gain error, 70 ns window, drawn stage | 0.153% typical, 0.153% slow, 0.242% fast, missed at fast | 0.2% | residue | extracted |
-| Residue gain error, schematic | 0.047% typical, 0.020% slow, 0.130% fast | 0.2% | residue | schematic, sim |
-| Op-amp gain with the residue load | 64.6 dB at fast, missed | 66 dB | loop | schematic |
-| Op-amp gain-bandwidth | 73.9 MHz at slow | 70 MHz | loop | schematic |
-| Differential / common-mode / nulling loop phase margin | 71.0 / 105.9 / 76.9 deg at slow | 60 / 45 / 45 deg | loop | schematic |
-| Bias settling after release and supply ramp | 67 ns at slow | 500 ns | startup | schematic |
+| DC inputs, largest code error of eight, first conversion after release | 1 LSB at every corner | 4 LSB | adc | schematic |
+| Active power at 500 kS/s, typical, -12 mV | 0.539 mW | 1.8 mW | adc | schematic |
+| Power-down current, clock stopped low or high, fast 85 C, routed logic behind its header | 1.544 uA | 3 uA | sleep | schematic |
+| Release to first valid code | 1.919 us at slow | 2.0 us | wake | schematic |
+| Output common-mode error at R1 after release | 8.9 mV at slow | 20 mV | wake | schematic |
+| Residue gain error, 70 ns window, drawn stage | 0.149% typical, 0.156% slow, 0.1996% fast | 0.2% | residue | extracted |
+| Residue gain error, drawn stage, crossings of 1.08 to 1.32 V and -40 to 85 C | 0.206% at tt and 0.259% at ff, 1.08 V, 85 C, missed; at most 0.184% elsewhere | 0.2% | residue | extracted, make crossings |
+| Residue gain error, schematic | 0.036% typical, 0.018% slow, 0.102% fast | 0.2% | residue | schematic |
+| VCMI at slow, and its headroom below the replica's limit | 0.274 V, 161 mV at slow | 0.22 to 0.28 V, 30 mV | startup | schematic |
+| Op-amp gain with the residue load, at the bias block's VCMI | 67.3 dB at fast | 66 dB | loop | schematic |
+| Op-amp gain-bandwidth | 73.8 MHz at slow | 70 MHz | loop | schematic |
+| Differential / common-mode / nulling loop phase margin | 71.1 / 106.0 / 76.9 deg at slow | 60 / 45 / 45 deg | loop | schematic |
+| Bias settling after release and supply ramp | 80 ns at slow | 500 ns | startup | schematic |
 | Upper / lower threshold, no mismatch, slow | -4.2 / +8.5 mV | +-80 mV | sub_adc | schematic |
-| Capacitor pair output switch Ron, slow 85 C | 500 ohm | 1 kohm | switch | schematic |
-| Input offset over mismatch, 30 samples, mean and 3 sigma | -1.044 to +0.974 mV, missed | 0.977 mV | offset | schematic, sim (make offset-seeds) |
-| Input offset over mismatch, the 8 samples of CI, mean and 3 sigma | -0.616 to +0.797 mV | 0.977 mV | offset | schematic |
+| Capacitor pair output switch Ron, slow 85 C | 501 ohm | 1 kohm | switch | schematic |
+| Input offset over mismatch, 30 samples, mean and 3 sigma | -0.949 to +1.186 mV, missed | 0.977 mV | offset | schematic, make offset-seeds |
+| Input offset over mismatch, the 8 samples of CI, mean and 3 sigma | -0.810 to +0.945 mV | 0.977 mV | offset | schematic |
 | Layout area of the residue stage | 0.239 mm2 (1075.0 x 222.1 um) | | layout | drawn |
-| SNDR, 240 kHz, -1 dBFS, slow (stretch 57 dB) | 59.45 dB | 54 dB | model | model, on the schematic's block runs |
-| Model code against transistor code, eight DC inputs at typical | 1 LSB | 2 LSB | agreement | model and schematic, sim |
+| SNDR, 240 kHz, -1 dBFS, slow (stretch 57 dB) | 59.44 dB | 54 dB | model | model, on the schematic's block runs |
+| Model code against transistor code, eight DC inputs at typical | 1 LSB | 2 LSB | agreement | model and schematic |
 | Control logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | logic | RTL |
 | Routed control logic: violations, setup and hold slack at slow and fast | 0, 42.19 ns, 0.136 ns | 0, 0, 0 | flow | routed layout |
 
-The rows without a sim mark are from the clean-clone .ci/run of commit 51e187c, with an empty HOME on 8 cores, which ended in SIGNOFF OPEN for both configurations (ronta: 52 of 53 rows met, opamp_gain open, all five planted faults caught; residue_stage: residue_gain at fast and the two rule rows open, its planted fault caught). The same run met every sim-marked row again on the schematic. It took 2130 s and 206.8 CPU-minutes of user time, against the 180 CPU-minutes of the run-time plan, and signoff/cpu_time.py printed 189.6 CPU-minutes of simulation for ronta, of which the 24 adc runs took 94.5, the three wake runs 29.3 and the eight agreement runs 3.1, since these reuse the adc conversions. Later commits change documents only. The extraction of the residue stage nearly doubles a whole-IP run (one .ci/run with its layout key in signoff/ronta.toml took 268.9 CPU-minutes of simulation in ronta alone), so signoff/ronta.toml simulates the schematic of the residue stage. signoff/pending lists every row that is not met and every part not built yet. The results of the longer runs outside CI are in the documents Ronta runs outside CI and Ronta block benches at the crossings.
+Every figure without a run named beside it comes from the clean-clone .ci/run of commit 4987920, with an empty HOME on 8 cores, which exited 0 with SIGNOFF PASS for ronta (53 of 53 rows met, all five planted faults caught) and SIGNOFF OPEN for residue_stage (residue_gain met at the three corners; the two rule rows open as tool: rows, its planted fault caught). Later commits change documents, the four-digit format of the crossings report and the reason text of the vcmi_slow row. That run took 3081 s and 300.8 CPU-minutes of user time, against the 180 CPU-minutes of the run-time plan, while up to ten simulations of the crossings, model and plot runs shared the machine during its first 15 minutes; signoff/cpu_time.py printed 277.5 CPU-minutes of simulation for ronta (the 24 adc runs 147.7, the three wake runs 40.8, offset 27.5) and 14.7 for residue_stage. The extraction of the residue stage nearly doubles a whole-IP run (one .ci/run with its layout key in signoff/ronta.toml took 268.9 CPU-minutes of simulation in ronta alone), so signoff/ronta.toml simulates the schematic of the residue stage. signoff/pending lists every row that is not met and every part not built yet. The results of the longer runs outside CI are in the documents Ronta runs outside CI and Ronta block benches at the crossings.
 
 ## Set-up
 
