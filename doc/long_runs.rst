@@ -8,7 +8,7 @@ Ronta runs outside CI
 1 Over-range
 ------------
 
-Inputs beyond full scale must clip without wrapping. ``make over-range`` converts -600 and +600 mV at typical on the schematic (adc bench, first conversion after release). The following table gives the codes it printed.
+Inputs beyond full scale must clip without wrapping. ``make over-range`` converts -600 and +600 mV at typical on the schematic (adc bench, first conversion after release). This run predates the VCMI reference of the bias block and was not repeated with it. The following table gives the codes it printed.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ Inputs beyond full scale must clip without wrapping. ``make over-range`` convert
 2 Input offset over 30 seeds
 ----------------------------
 
-``make offset-seeds`` runs the offset bench at typical with every device's mismatch drawn, 30 samples, on the schematic. All 30 samples ran to the end. Their input offsets lie between -0.755 and +0.549 mV, with a mean of -0.036 mV and a sigma of 0.343 mV, so mean and 3 sigma span -1.066 to +0.994 mV as signoff judged them, against 1 LSB (0.977 mV). The row input_offset therefore misses at 30 samples. The first 8 samples, which CI runs, span -0.579 to +0.732 mV. At the bench's reltol of 5e-4 each sample's offset is good to about 0.1 mV (note 'Offset bench stopped over mismatch').
+``make offset-seeds`` runs the offset bench at typical with every device's mismatch drawn, 30 samples, on the schematic with the VCMI reference of the bias block (run folder /work/runs/lead/offset30_a2_out, a copy of build/offset_seeds). All 30 samples ran to the end. Their input offsets lie between -0.670 and +0.751 mV, with a mean of +0.118 mV and a sigma of 0.356 mV, so mean and 3 sigma span -0.949 to +1.186 mV as signoff judged them, against 1 LSB (0.977 mV). The row input_offset therefore misses at 30 samples. The first 8 samples, which CI runs, span -0.810 to +0.945 mV (clean-clone CI run of commit 4987920). At the bench's reltol of 5e-4 each sample's offset is good to about 0.1 mV (note 'Offset bench stopped over mismatch').
 
 3 Second seed set of the thresholds
 -----------------------------------
 
-``make threshold-seeds`` runs the sub_adc bench at typical with 30 samples of a second seed set (--seed 2), on the schematic. The following table gives mean and 3 sigma as signoff judged them, against +-80 mV.
+``make threshold-seeds`` runs the sub_adc bench at typical with 30 samples of a second seed set (--seed 2), on the schematic. This run predates the VCMI reference of the bias block, which the sub-ADC does not use, and was not repeated. The following table gives mean and 3 sigma as signoff judged them, against +-80 mV.
 
 .. list-table::
    :header-rows: 1
