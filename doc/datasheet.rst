@@ -116,13 +116,13 @@ The following table gives the main figures over the three corners. The source co
      - 1 LSB
      - 1 LSB
      - 4 LSB
-     - schematic, adc bench, clean-clone CI run of commit 4987920
+     - schematic, adc bench, clean-clone CI run of commit a7d48cc
    * - Residue step gain error, 70 ns
      - 0.149%
      - 0.156%
      - 0.1996%
      - 0.2%
-     - extracted, signoff run on the residue stage's configuration, clean-clone CI run of commit 4987920
+     - extracted, signoff run on the residue stage's configuration, clean-clone CI run of commit a7d48cc
    * - Residue step gain error, 70 ns
      - 0.036%
      - 0.018%
@@ -164,7 +164,7 @@ The following table gives the main figures over the three corners. The source co
      -
      -
      - +-80 mV
-     - schematic, sub_adc bench over the 30 samples of CI, clean-clone CI run of commit 4987920
+     - schematic, sub_adc bench over the 30 samples of CI, clean-clone CI run of commit a7d48cc
    * - Input offset, mean and 3 sigma of 30 samples
      - -0.949 to +1.186 mV
      -
@@ -182,7 +182,7 @@ The following table gives the main figures over the three corners. The source co
      -
      -
      - 2 LSB
-     - model and schematic, agreement bench, clean-clone CI run of commit 4987920
+     - model and schematic, agreement bench, clean-clone CI run of commit a7d48cc
 
 5 Timing
 --------
@@ -203,10 +203,10 @@ A conversion takes 12 clock cycles, numbered from the first residue step, and a 
      - logic bench
    * - DOUT stable before DVALID rises
      - 83.3 ns (40 ns required)
-     - schematic, adc bench at each corner, clean-clone CI run of commit 4987920
+     - schematic, adc bench at each corner, clean-clone CI run of commit a7d48cc
    * - PD release to the first valid code
      - 1.919 us at slow and typical, 1.917 us at fast (2.0 us limit, 1 us stretch)
-     - schematic, wake bench at each corner, clean-clone CI run of commit 4987920
+     - schematic, wake bench at each corner, clean-clone CI run of commit a7d48cc
 
 PD first turns on the header of the control logic, whose rail is up within a few nanoseconds, and then passes a two-flop synchronizer. The sequencer's reset state is the first tracking cycle, so the first DVALID comes at most 11.5 cycles after release. The logic bench releases PD 1 ns before and after every clock edge and in the middle of each phase, and its longest release to DVALID was 1915.7 ns. The wake stretch of 1 us is out of reach of this sequence, because the synchronizer, one cycle of tracking and the five and a half cycles from the first residue to DVALID already take 1.42 us.
 
@@ -231,7 +231,7 @@ The following table gives the supply current and power. Active power is averaged
    * - Active power at 500 kS/s, 1.2 V, 27 C, -12 mV input
      - 0.539 mW
      - 1.8 mW
-     - schematic, adc bench at typical, clean-clone CI run of commit 4987920
+     - schematic, adc bench at typical, clean-clone CI run of commit a7d48cc
    * - Power-down current, clock stopped low, fast 85 C
      - 1.544 uA
      - 3 uA

@@ -26,7 +26,7 @@ Inputs beyond full scale must clip without wrapping. ``make over-range`` convert
 2 Input offset over 30 seeds
 ----------------------------
 
-``make offset-seeds`` runs the offset bench at typical with every device's mismatch drawn, 30 samples, on the schematic with the VCMI reference of the bias block (run folder /work/runs/lead/offset30_a2_out, a copy of build/offset_seeds). All 30 samples ran to the end. Their input offsets lie between -0.670 and +0.751 mV, with a mean of +0.118 mV and a sigma of 0.356 mV, so mean and 3 sigma span -0.949 to +1.186 mV as signoff judged them, against 1 LSB (0.977 mV). The row input_offset therefore misses at 30 samples. The first 8 samples, which CI runs, span -0.810 to +0.945 mV (clean-clone CI run of commit 4987920). At the bench's reltol of 5e-4 each sample's offset is good to about 0.1 mV (note 'Offset bench stopped over mismatch').
+``make offset-seeds`` runs the offset bench at typical with every device's mismatch drawn, 30 samples, on the schematic with the VCMI reference of the bias block (run folder /work/runs/lead/offset30_a2_out, a copy of build/offset_seeds). All 30 samples ran to the end. Their input offsets lie between -0.670 and +0.751 mV, with a mean of +0.118 mV and a sigma of 0.356 mV, so mean and 3 sigma span -0.949 to +1.186 mV as signoff judged them, against 1 LSB (0.977 mV). The row input_offset therefore misses at 30 samples. The first 8 samples, which CI runs, span -0.810 to +0.945 mV (clean-clone CI run of commit a7d48cc). At the bench's reltol of 5e-4 each sample's offset is good to about 0.1 mV (note 'Offset bench stopped over mismatch').
 
 3 Second seed set of the thresholds
 -----------------------------------

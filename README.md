@@ -54,7 +54,7 @@ The table below gives the state of the transistor build and of the fourth drawn 
 | Control logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | logic | RTL |
 | Routed control logic: violations, setup and hold slack at slow and fast | 0, 42.19 ns, 0.136 ns | 0, 0, 0 | flow | routed layout |
 
-Every figure without a run named beside it comes from the clean-clone .ci/run of commit 4987920, with an empty HOME on 8 cores, which exited 0 with SIGNOFF PASS for ronta (53 of 53 rows met, all five planted faults caught) and SIGNOFF OPEN for residue_stage (residue_gain met at the three corners; the two rule rows open as tool: rows, its planted fault caught). Later commits change documents, the four-digit format of the crossings report and the reason text of the vcmi_slow row. That run took 3081 s and 300.8 CPU-minutes of user time, against the 180 CPU-minutes of the run-time plan, while up to ten simulations of the crossings, model and plot runs shared the machine during its first 15 minutes; signoff/cpu_time.py printed 277.5 CPU-minutes of simulation for ronta (the 24 adc runs 147.7, the three wake runs 40.8, offset 27.5) and 14.7 for residue_stage. The extraction of the residue stage nearly doubles a whole-IP run (one .ci/run with its layout key in signoff/ronta.toml took 268.9 CPU-minutes of simulation in ronta alone), so signoff/ronta.toml simulates the schematic of the residue stage. signoff/pending lists every row that is not met and every part not built yet. The results of the longer runs outside CI are in the documents Ronta runs outside CI and Ronta block benches at the crossings.
+Every figure without a run named beside it comes from the clean-clone .ci/run of commit a7d48cc, with an empty HOME on 8 cores and nothing else on the machine, which exited 0 with SIGNOFF PASS for ronta (53 of 53 rows met, all five planted faults caught) and SIGNOFF OPEN for residue_stage (residue_gain met at the three corners; the two rule rows open as tool: rows, its planted fault caught); the earlier run of commit 4987920 gave the same figures. Later commits change documents only. The run took 2687 s and 262.0 CPU-minutes of user time, against the 180 CPU-minutes of the run-time plan, and signoff/cpu_time.py printed 240.7 CPU-minutes of simulation for ronta (the 24 adc runs 125.4, the three wake runs 35.1, offset 24.7, the planted faults 18.2) and 12.3 for residue_stage; the last run before the VCMI reference took 206.8, with the adc runs at 94.5. The extraction of the residue stage nearly doubles a whole-IP run (one .ci/run with its layout key in signoff/ronta.toml took 268.9 CPU-minutes of simulation in ronta alone), so signoff/ronta.toml simulates the schematic of the residue stage. signoff/pending lists every row that is not met and every part not built yet. The results of the longer runs outside CI are in the documents Ronta runs outside CI and Ronta block benches at the crossings.
 
 ## Set-up
 
